@@ -1,0 +1,174 @@
+"""Modulator bench: mean code at zero and +-half scale, three single-threaded ngspice runs."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from saunify import meancode  # noqa: E402
+
+PERIOD = 1 / 128e3
+STEPS_PER_PERIOD = 32
+SAMPLE_PHASE = 31 / 32
+LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
+ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+DECK = """* saunify modulator, mean code at {vin} V
+.include {header}
+.include {netlist}
+{above}
+
+* supplies and reference through their source impedance
+VAVDD avdd_src 0 {{vdd}}
+RAVDD avdd_src avdd 2
+VVREF vref_src 0 {{vref}}
+RVREF vref_src vref 2
+CVREF vref 0 100n
+
+* bench clock, P1 first so the latches start in reset
+VCLK clk_src 0 pulse({{vdd}} 0 {half_m} 2n 2n {half_w} {period})
+RCLK clk_src clk 1k
+
+* bridge, Thevenin equivalent excited from VREF, 2.5 kOhm a leg
+.param vin={vin}
+EBP bp 0 vref 0 {{0.5 + vin / 3}}
+EBN bn 0 vref 0 {{0.5 - vin / 3}}
+RBP bp vinp 2.5k
+RBN bn vinn 2.5k
+
+XMOD vinp vinn clk vref {bits} avdd 0 saunify_modulator
+
+* decimator input load
+{loads}
+
+* charge meters on both supplies
+FQDD 0 qdd VAVDD 1
+CQDD qdd 0 1
+RQDD qdd 0 1e15
+FQREF 0 qref VVREF 1
+CQREF qref 0 1
+RQREF qref 0 1e15
+
+.ic {ic}
+.options interp klu trtol=20
+.tran {step} {stop}
+.control
+save {saves}
+run
+rusage tranpoints trantime
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt {saves_bits}
+meas tran qdd_a find v(qdd) at={t_first}
+meas tran qdd_b find v(qdd) at={t_last}
+meas tran qref_a find v(qref) at={t_first}
+meas tran qref_b find v(qref) at={t_last}
+.endc
+.end
+"""
+
+
+def deck(vin, settle, count, env):
+    period = PERIOD
+    cycles = settle + count
+    bits = " ".join(f"d{bit}" for bit in range(15))
+    above = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ABOVE_LEAVES)
+    initial = {f"xmod.{node}": 0.75 for node in ("o1p", "o1n", "o2p", "o2n")}
+    initial.update({f"xmod.{integrator}.{node}": 0.75
+                    for integrator in ("xint1", "xint2") for node in ("sp", "sn")})
+    initial.update({"qdd": 0.0, "qref": 0.0})
+    return DECK.format(
+        vin=vin,
+        header=env["SIGNOFF_HEADER"],
+        netlist=env["SIGNOFF_NETLIST"],
+        above=above,
+        half_m=f"{period / 2 - 1e-9:.6e}",
+        half_w=f"{period / 2 - 2e-9:.6e}",
+        period=f"{period:.6e}",
+        bits=bits,
+        loads="\n".join(f"CD{bit} d{bit} 0 5f" for bit in range(15)),
+        ic=" ".join(f"v({node})={value}" for node, value in initial.items()),
+        step=f"{period / STEPS_PER_PERIOD:.6e}",
+        stop=f"{(cycles + 1 / STEPS_PER_PERIOD) * period:.6e}",
+        saves=" ".join(f"v({name})" for name in bits.split()) + " v(qdd) v(qref)",
+        saves_bits=" ".join(f"v({name})" for name in bits.split()),
+        t_first=f"{settle * period:.6e}",
+        t_last=f"{cycles * period:.6e}",
+    )
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise meancode.MeasurementError(f"{name} missing from the ngspice log")
+    return float(found[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settle", type=int, default=20)
+    parser.add_argument("--count", type=int, default=200)
+    options = parser.parse_args()
+    env = os.environ
+    vdd = float(env["SIGNOFF_VDD"])
+    work = Path(env["SIGNOFF_DIR"])
+
+    runs = {}
+    for name, vin in LEVELS.items():
+        folder = work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(deck(vin, options.settle, options.count, env))
+        log = open(folder / "run.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in runs.items():
+        if process.wait() != 0:
+            failed.append(name)
+        log.close()
+    if failed:
+        sys.exit(f"ngspice failed at {', '.join(failed)}")
+
+    errors = {}
+    supply = []
+    reference = []
+    duration = options.count * PERIOD
+    for name, vin in LEVELS.items():
+        folder = work / name
+        log = (folder / "run.log").read_text()
+        if re.search(r"^(Error|ERROR)", log, re.MULTILINE):
+            sys.exit(f"ngspice reported an error at {name}")
+        rows = meancode.read_samples(folder / "samples.txt")
+        code_list = meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, options.settle, options.count)
+        errors[name] = meancode.mean_code_error_pct(code_list, vin)
+        print(f"mean_code_{name} = {sum(code_list) / len(code_list):.5f}")
+        print(f"mean_code_error_signed_pct_{name} = {errors[name]:.4f}")
+        print(f"mean_code_error_pct_{name} = {abs(errors[name]):.4f}")
+        print(f"bubbles_{name} = {meancode.bubbles(rows, vdd)}")
+        supply.append(-(figure(log, "qdd_b") - figure(log, "qdd_a")) / duration)
+        reference.append(-(figure(log, "qref_b") - figure(log, "qref_a")) / duration)
+        points = figure(log, "Transient timepoints")
+        seconds = figure(log, "Transient analysis time")
+        print(f"ms_per_timepoint_{name} = {1e3 * seconds / points:.4f}")
+        print(f"timepoints_{name} = {points:.0f}")
+
+    worst = meancode.worst(list(errors.values()))
+    print(f"mean_code_error_signed_pct = {worst:.4f}")
+    print(f"mean_code_error_pct = {abs(worst):.4f}")
+    print(f"supply_current_ua = {1e6 * max(supply):.3f}")
+    print(f"vref_current_ua = {1e6 * max(reference):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+* saunify modulator
+.subckt saunify_modulator VINP VINN CLK VREF
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
++ AVDD AVSS
+
+* bias and clocks
+XBIAS IB1 IB2 AVDD AVSS saunify_bias
+XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB P2I P2IB STB AVDD AVSS saunify_clockgen
+
+* loop
+XINT1 VINP VINN O1P O1N
++ LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
++ LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
++ VCM VREF P1 P1B P1D P1DB P2 P2B P2D P2DB IB1 AVDD AVSS saunify_integrator1
+XINT2 O1P O1N O2P O2N
++ LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
++ LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
++ VCM VREF P1 P1B P1D P1DB P2I P2IB IB2 AVDD AVSS saunify_integrator2
+XQ O2P O2N
++ LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
++ LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
++ VCM P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_quantizer
+
+* VCM decoupling, 4 pF
+XCVCM1 VCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCVCM2 VCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCVCM3 VCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCVCM4 VCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+
+* wire load estimates, clock lines across the array
+CWP1 P1 AVSS 100f
+CWP1B P1B AVSS 100f
+CWP1D P1D AVSS 100f
+CWP1DB P1DB AVSS 100f
+CWP2 P2 AVSS 100f
+CWP2B P2B AVSS 100f
+CWP2D P2D AVSS 100f
+CWP2DB P2DB AVSS 100f
+CWP2I P2I AVSS 100f
+CWP2IB P2IB AVSS 100f
+CWSTB STB AVSS 100f
+CWO1P O1P AVSS 40f
+CWO1N O1N AVSS 40f
+CWO2P O2P AVSS 60f
+CWO2N O2N AVSS 60f
+CWVCM VCM AVSS 100f
+.ends saunify_modulator

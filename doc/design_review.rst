@@ -1,0 +1,93 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn. Each finding below
+is a concrete case that broke the plan, with the fix that went into the design
+and the bench or run that now covers it. No requirement was relaxed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With DAC feedback into integrator 1 only and a quantizer gain of one,
+       the loop has poles of 1 - 2z^-1 + 1.25z^-2 at abs(z) = 1.12, so both
+       integrators run away within about 40 cycles at any input.
+     - critical
+     - Integrator 2 has its own 15 unit caps on the same latch outputs.
+       With a1 = 0.4, a2 = 2.5 and b2 = 2 the noise transfer function is
+       (1 - z^-1)^2.
+     - modulator bench at 0 and +-half scale (mean_code rows)
+   * - 2
+     - A four-input comparator at k = +7 compares taps at 0.375 V and
+       1.125 V on a 1.5 V latch. For abs(k) >= 3 one pair is cut off and the
+       threshold is set by offsets.
+     - critical
+     - Each comparator subtracts its threshold on its input capacitors, so
+       every latch decides near zero difference at one common mode.
+     - comp_offset at k = -7, 0, +7; modulator bench
+   * - 3
+     - A swing of +-0.5 V a side on integrator 1 reaches 0.25 V, below the
+       folded cascode's output range at ss and -40 C.
+     - major
+     - Coefficients give integrator 1 about +-0.27 V a side at 0.8 of full
+       scale.
+     - ota1_ac; integrator swing from the modulator bench (the model's swing
+       report is still open)
+   * - 4
+     - Fifteen unit caps fall from VREF to ground every cycle, 0.4 pC a side
+       of fixed common-mode charge, pulling OTA1's virtual ground to about
+       0.49 V.
+     - major
+     - Unit-cap top plates are reset to VREF in P1, so the DAC is
+       common-mode neutral around VREF/2.
+     - OTA1 input operating point in the modulator bench
+   * - 5
+     - The noise budget left out the DAC caps: kT/C of 22 uV plus OTA1 noise
+       times 1.53 gives 52 uV against 45 uV allowed at the -1.9 dBFS peak.
+     - major
+     - OTA1 is held to 18 uV at its own input and the folding factor is
+       applied in the model.
+     - sndr_peak on the model at ss, 105 C (open)
+   * - 6
+     - Cs1 = 28 Cu sets full scale to 0.8036 V, a 0.22 % FS error at half
+       scale before any offset.
+     - minor
+     - Accepted in the mean-code budget. OTA1 offset and charge injection
+       share the remaining 0.28 % FS.
+     - mean_code rows, mismatch run
+   * - 7
+     - At about 1,500 time points a cycle, 220 cycles and 18 runs, the
+       modulator bench alone needs about 33 minutes on 8 cores.
+     - major
+     - Three input levels run as parallel single-threaded ngspice runs from
+       an initial condition, with 20 settling cycles. The time per point is
+       measured on a 10-cycle run first.
+     - CI time printed by .ci/run; ms_per_timepoint from the modulator bench
+   * - 8
+     - The latches run on VREF but were booked on AVDD, and the DAC recharge
+       current from VREF was not measured.
+     - minor
+     - VREF current is its own figure.
+     - modulator.vref_current_ua
+   * - 9
+     - In P2 a latch can fire before its top-plate switch has closed (plate
+       driven to -0.6 V, charge lost), and integrator 2 can move during the
+       strobe.
+     - major
+     - The clock generator orders the edges: unit-cap top plates on the
+       virtual ground, then the strobe, then integrator 2 about 20 ns later.
+       The strobe falls only after the top plates are back on VREF.
+     - clockgen bench at ff 1.9 V 105 C and ss 1.7 V -40 C
+   * - 10
+     - A plain inverter restoring a 1.5 V latch level on a 1.9 V supply
+       conducts at ff and 105 C for half of every period.
+     - minor
+     - A cross-coupled level shifter driven by VREF-domain inverters on both
+       latch outputs, which holds the decision through the latch reset.
+     - supply current from the modulator bench at ff

@@ -1,0 +1,10 @@
+# OTA1: flicker noise of the sinks
+
+## What failed
+With 16/4 um sinks under a large 80/2 um lvt input pair, .noise at ss, 105 C gave 15.3 uV rms input-referred from 10 Hz to 1 kHz, against a target of 18 uV. The two sinks gave 10.6 uV each; the input pair gave 1.7 uV per device.
+
+## Cause
+At 8 uA the short sinks had a transconductance of 110 uS, more than the input pair's 65 uS, so their flicker noise reached the input with a gain above one. Flicker noise referred to the gate falls with area, and at a fixed W/L its input-referred power falls as 1/L^2.
+
+## Fix
+The sinks are now L = 12 (36/12 um fixed part and 12/12 um controlled by the CMFB). Integrated noise is 5.7 uV at tt and 6.0 uV at ss, 105 C; the sinks give 4 uV each and the pair 1.7 uV each. Splitting the sink keeps the large gate area off the CMFB node.
