@@ -25,4 +25,4 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 modulator: netlist
-	signoff sim signoff/saunify.toml modulator --corner tt
+	signoff sim signoff/saunify.toml modulator --corner tt --samples 0

@@ -24,8 +24,7 @@ Rp2b p2bs p2b 1k
 Rstb stbs stb 1k
 
 * threshold string, comparator k = +7
-xstr vref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
-+ t25 t26 t27 0 saunify_string
+xstr vref t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 0 saunify_string
 
 * integrator 2 stand-in, 1 mV past the threshold, sign flips for the second decision
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)

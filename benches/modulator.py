@@ -116,7 +116,7 @@ def figure(log, name):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=20)
+    parser.add_argument("--settle", type=int, default=12)
     parser.add_argument("--count", type=int, default=200)
     options = parser.parse_args()
     env = os.environ

@@ -6,7 +6,7 @@
 + VCM P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS
 
 * string, VCM is the centre tap
-XSTR VREF T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 VCM T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27  AVSS saunify_string
+XSTR VREF T7 T8 T9 T10 T11 T12 T13 VCM T15 T16 T17 T18 T19 T20 T21 AVSS saunify_string
 
 * comparator i has threshold (i - 7) x 2 VREF / 28
 XCMP0 INP INN T7 T21 T15 LP0 LN0 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
@@ -16,7 +16,7 @@ XCMP3 INP INN T10 T18 T15 LP3 LN3 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saun
 XCMP4 INP INN T11 T17 T15 LP4 LN4 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
 XCMP5 INP INN T12 T16 T15 LP5 LN5 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
 XCMP6 INP INN T13 T15 T15 LP6 LN6 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
-XCMP7 INP INN VCM VCM VCM LP7 LN7 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
+XCMP7 INP INN VCM VCM T15 LP7 LN7 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
 XCMP8 INP INN T15 T13 T15 LP8 LN8 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
 XCMP9 INP INN T16 T12 T15 LP9 LN9 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
 XCMP10 INP INN T17 T11 T15 LP10 LN10 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_comparator
