@@ -36,10 +36,39 @@ one. Every coefficient is a ratio of the same MIM unit Cu (35.6 fF).
 ## Results
 
 Figures are from schematic simulation with kit devices, junction areas and
-estimated wire loads (no layout is drawn yet). Each names the bench of
-`signoff/saunify.toml` that made it.
+estimated wire loads. No layout is drawn yet and the model is not built, so no
+figure comes from an extracted layout or from the model.
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/saunify.toml`, made by
+`.ci/run` on a clean clone (schematic, kit devices, corners tt 1.8 V 27 C,
+ss 1.7 V -40 C, ff 1.9 V 105 C). The figure is the worst over the corners the
+row names.
+
+| row | bench | limit | result | corners | status |
+|---|---|---|---|---|---|
+| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.267 % FS | tt | met |
+| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.267 % FS | tt, ss, ff | met |
+| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 2.87 % FS | tt | open (doc/notes/mean-code-mismatch.md) |
+| OTA1 DC gain | ota1_ac | >= 60 dB | 70.9 dB | tt, ss, ff | met |
+| OTA1 phase margin | ota1_ac | >= 60 deg | 85.0 deg | tt, ss, ff | met |
+| OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | tt, ss, ff | met |
+| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | tt, ss, ff | met |
+| bias start-up, fast and slow ramp | bias_startup | started | 1 | tt, ss, ff | met |
+| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0015 mV | ss | schematic only, the row asks for the extracted latch |
+| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 5.06 mV | tt | met |
+| analog supply current | modulator | <= 50 uA | 28.6 uA | tt | met |
+| VREF current (no limit) | modulator | | 5.25 uA | tt | printed |
+| peak SNDR, SNDR with cap mismatch, model agreement, dynamic range | model | | not built | | open |
+| decimator bench, reset, flow and slack | decimator_* | | not built | | open |
+
+At ss the supply current is 19.1 uA and at ff 43.5 uA (modulator bench). In the
+mean-code runs the errors at tt are 0.00, -0.27 and +0.20 % FS at 0, +half and
+-half scale. About 0.22 % FS of the half-scale error is by design, since
+Cs1 = 28 Cu sets full scale to 0.8036 V.
+
+Noise has not been simulated in the loop: ngspice devices are silent in
+transient. OTA1's input-referred noise from 10 Hz to 1 kHz, from a .noise run
+outside CI, is 5.7 uV rms at tt and 6.0 uV at ss, 105 C.
 
 ## Ports of saunify_modulator
 

@@ -8,7 +8,7 @@ same bench gave 0.27 % FS at most.
 
 ## What was seen
 In sample 3 at zero input, 6 of the 200 counted cycles read the thermometer
-00001000 0000000 (one bit high) between normal codes near mid-scale. Each such
+000010000000000 (one bit high) between normal codes near mid-scale. Each such
 cycle pulls the mean by about 13 codes / 200, which is the whole 2.9 % FS. The
 VREF current stayed at 5.2 uA, so the string did not run away as in the note on
 the threshold string. The smaller misses (0.5 to 0.9 % FS) fit the OTA1 input
