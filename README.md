@@ -48,7 +48,7 @@ row names.
 |---|---|---|---|---|---|
 | mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.267 % FS | tt | met |
 | mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.267 % FS | tt, ss, ff | met |
-| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 2.87 % FS | tt | open (doc/notes/mean-code-mismatch.md) |
+| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 2.87 % FS | tt | open, see the design note on the mismatch run |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 70.9 dB | tt, ss, ff | met |
 | OTA1 phase margin | ota1_ac | >= 60 deg | 85.0 deg | tt, ss, ff | met |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | tt, ss, ff | met |
@@ -102,7 +102,10 @@ make test
 ```
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs the tests.
+configuration in `signoff/`, prints `signoff/pending` and runs the tests. It
+took 2,503 s on the 8-core machine, most of it the modulator bench, which runs
+24 single-threaded ngspice runs (three corners and five mismatch samples, three
+input levels each) of about 27,000 time points.
 
 ## Layout of the repository
 
