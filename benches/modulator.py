@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,12 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saunify import meancode  # noqa: E402
+from saunify import meancode, rangecheck  # noqa: E402
 
 PERIOD = 1 / 128e3
 STEPS_PER_PERIOD = 32
 SAMPLE_PHASE = 31 / 32
 LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
+TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -60,7 +62,10 @@ CQREF qref 0 1
 RQREF qref 0 1e15
 
 .ic {ic}
-.options interp klu trtol=20
+* KLU with trapezoidal integration once jumped to a false solution at a strobe
+* edge (the string tap VCM at 12.5 V). Gear integration stayed physical, and the
+* looser trtol and reltol pay for its extra time points.
+.options interp klu method=gear trtol=40 reltol=2e-3
 .tran {step} {stop}
 .control
 save {saves}
@@ -69,6 +74,7 @@ rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt {saves_bits}
+wrdata nodes.txt {saves_traced}
 meas tran qdd_a find v(qdd) at={t_first}
 meas tran qdd_b find v(qdd) at={t_last}
 meas tran qref_a find v(qref) at={t_first}
@@ -100,7 +106,8 @@ def deck(vin, settle, count, env):
         ic=" ".join(f"v({node})={value}" for node, value in initial.items()),
         step=f"{period / STEPS_PER_PERIOD:.6e}",
         stop=f"{(cycles + 1 / STEPS_PER_PERIOD) * period:.6e}",
-        saves=" ".join(f"v({name})" for name in bits.split()) + " v(qdd) v(qref)",
+        saves=" ".join(f"v({name})" for name in bits.split() + TRACED) + " v(qdd) v(qref)",
+        saves_traced=" ".join(f"v({name})" for name in TRACED),
         saves_bits=" ".join(f"v({name})" for name in bits.split()),
         t_first=f"{settle * period:.6e}",
         t_last=f"{cycles * period:.6e}",
@@ -121,6 +128,7 @@ def main():
     options = parser.parse_args()
     env = os.environ
     vdd = float(env["SIGNOFF_VDD"])
+    vref = float(env["SIGNOFF_VREF"])
     work = Path(env["SIGNOFF_DIR"])
 
     runs = {}
@@ -137,8 +145,16 @@ def main():
         if process.wait() != 0:
             failed.append(name)
         log.close()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     if failed:
         sys.exit(f"ngspice failed at {', '.join(failed)}")
+
+    ranges = rangecheck.physical_ranges(vdd, vref)
+    for name in LEVELS:
+        try:
+            rangecheck.check(work / name / "nodes.txt", ranges)
+        except meancode.MeasurementError as error:
+            sys.exit(f"run {name} rejected: {error}")
 
     errors = {}
     supply = []
@@ -168,6 +184,7 @@ def main():
     print(f"mean_code_error_pct = {abs(worst):.4f}")
     print(f"supply_current_ua = {1e6 * max(supply):.3f}")
     print(f"vref_current_ua = {1e6 * max(reference):.3f}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ T {Both pull-downs are off while the latch resets, so the pair holds the last de
 T {Every device has L of at least 0.5 to keep leakage at ff and 105 C in the pA range.} 700 -780 0 0 0.2 0.2 {}
 T {weak, loses to a pull-down at 1.9 V} 1060 -610 0 0 0.2 0.2 {}
 T {gate at VREF only} 1060 -460 0 0 0.2 0.2 {}
-T {output buffers} 0 -320 0 0 0.2 0.2 {}
+T {The pair drives D directly, and the decimator's input cells buffer it.} 0 -320 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -870 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -840 0 0 {name=p3 lab=OUT}
@@ -41,41 +41,21 @@ C {lab_pin.sym} 320 -420 0 1 {name=l15 lab=AVSS}
 C {lab_pin.sym} 320 -450 0 1 {name=l16 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MPQ L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 1 {name=l17 lab=AVDD}
-C {lab_pin.sym} 680 -600 0 0 {name=l18 lab=QB}
-C {lab_pin.sym} 720 -570 0 1 {name=l19 lab=Q}
+C {lab_pin.sym} 680 -600 0 0 {name=l18 lab=OUTB}
+C {lab_pin.sym} 720 -570 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 720 -600 0 1 {name=l20 lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MPQB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 1 {name=l21 lab=AVDD}
-C {lab_pin.sym} 980 -600 0 0 {name=l22 lab=Q}
-C {lab_pin.sym} 1020 -570 0 1 {name=l23 lab=QB}
+C {lab_pin.sym} 980 -600 0 0 {name=l22 lab=OUT}
+C {lab_pin.sym} 1020 -570 0 1 {name=l23 lab=OUTB}
 C {lab_pin.sym} 1020 -600 0 1 {name=l24 lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -450 0 0 {name=MNQ L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=Q}
+C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 680 -450 0 0 {name=l26 lab=NA}
 C {lab_pin.sym} 720 -420 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 720 -450 0 1 {name=l28 lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -450 0 0 {name=MNQB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -480 0 1 {name=l29 lab=QB}
+C {lab_pin.sym} 1020 -480 0 1 {name=l29 lab=OUTB}
 C {lab_pin.sym} 980 -450 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 1020 -420 0 1 {name=l31 lab=AVSS}
 C {lab_pin.sym} 1020 -450 0 1 {name=l32 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPO L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l33 lab=AVDD}
-C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=QB}
-C {lab_pin.sym} 20 -170 0 1 {name=l35 lab=OUT}
-C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MNO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -80 0 1 {name=l37 lab=OUT}
-C {lab_pin.sym} -20 -50 0 0 {name=l38 lab=QB}
-C {lab_pin.sym} 20 -20 0 1 {name=l39 lab=AVSS}
-C {lab_pin.sym} 20 -50 0 1 {name=l40 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPOB L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 1 {name=l41 lab=AVDD}
-C {lab_pin.sym} 280 -200 0 0 {name=l42 lab=Q}
-C {lab_pin.sym} 320 -170 0 1 {name=l43 lab=OUTB}
-C {lab_pin.sym} 320 -200 0 1 {name=l44 lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -50 0 0 {name=MNOB L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -80 0 1 {name=l45 lab=OUTB}
-C {lab_pin.sym} 280 -50 0 0 {name=l46 lab=Q}
-C {lab_pin.sym} 320 -20 0 1 {name=l47 lab=AVSS}
-C {lab_pin.sym} 320 -50 0 1 {name=l48 lab=AVSS}
