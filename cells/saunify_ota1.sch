@@ -17,49 +17,49 @@ C {ipin.sym} 40 -160 0 0 {name=p9 lab=P2B}
 C {iopin.sym} 40 -130 0 0 {name=p10 lab=IB}
 C {iopin.sym} 40 -100 0 0 {name=p11 lab=AVDD}
 C {iopin.sym} 40 -70 0 0 {name=p12 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MPB L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MPB L=12 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} 320 130 0 1 {name=l2 lab=IB}
 C {lab_pin.sym} 280 100 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=AVDD}
-T {1 uA diode on the IB sink} 370 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=MPT L=4 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1 uA diode, mirrors at L=12 with 12 um fingers} 370 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=MPT L=12 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l5 lab=AVDD}
 C {lab_pin.sym} 740 130 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 700 100 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 740 100 0 1 {name=l8 lab=AVDD}
 T {8 uA tail, low Vdsat for ss headroom} 790 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 100 0 0 {name=MP1 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 100 0 0 {name=MP1 L=2.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 1160 130 0 1 {name=l10 lab=FN}
 C {lab_pin.sym} 1120 100 0 0 {name=l11 lab=INP}
 C {lab_pin.sym} 1160 100 0 1 {name=l12 lab=TAIL}
-T {lvt pair: 1/f noise, ss headroom at 0.75 V CM} 1210 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 100 0 0 {name=MP2 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 1200 um2 for offset and 1/f, ss headroom at 0.75 V CM} 1210 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 100 0 0 {name=MP2 L=2.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 70 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1580 130 0 1 {name=l14 lab=FP}
 C {lab_pin.sym} 1540 100 0 0 {name=l15 lab=INN}
 C {lab_pin.sym} 1580 100 0 1 {name=l16 lab=TAIL}
-T {lvt pair: 1/f noise, ss headroom at 0.75 V CM} 1630 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MN3 L=12 W=36 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt pair, 1200 um2 for offset and 1/f, ss headroom at 0.75 V CM} 1630 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MN3 L=16 W=54 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 70 0 1 {name=l17 lab=FN}
 C {lab_pin.sym} 2000 130 0 1 {name=l18 lab=AVSS}
 C {lab_pin.sym} 1960 100 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 2000 100 0 1 {name=l20 lab=AVSS}
-T {6 uA fixed sink, L=12 cuts its 1/f} 2050 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MN4 L=12 W=36 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 uA fixed sink, 864 um2 for offset and 1/f} 2050 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MN4 L=16 W=54 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 2420 130 0 1 {name=l22 lab=AVSS}
 C {lab_pin.sym} 2380 100 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} 2420 100 0 1 {name=l24 lab=AVSS}
-T {6 uA fixed sink, L=12 cuts its 1/f} 2470 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN3C L=12 W=12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 uA fixed sink, 864 um2 for offset and 1/f} 2470 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN3C L=16 W=18 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l25 lab=FN}
 C {lab_pin.sym} 320 330 0 1 {name=l26 lab=AVSS}
 C {lab_pin.sym} 280 300 0 0 {name=l27 lab=CMC}
 C {lab_pin.sym} 320 300 0 1 {name=l28 lab=AVSS}
 T {2 uA CMFB share of the sink} 370 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN4C L=12 W=12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN4C L=16 W=18 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l29 lab=FP}
 C {lab_pin.sym} 740 330 0 1 {name=l30 lab=AVSS}
 C {lab_pin.sym} 700 300 0 0 {name=l31 lab=CMC}
@@ -77,18 +77,18 @@ C {lab_pin.sym} 1580 330 0 1 {name=l38 lab=FP}
 C {lab_pin.sym} 1540 300 0 0 {name=l39 lab=VBNC}
 C {lab_pin.sym} 1580 300 0 1 {name=l40 lab=AVSS}
 T {NMOS cascode} 1630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 300 0 0 {name=MP7 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 300 0 0 {name=MP7 L=12 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 1 {name=l41 lab=AVDD}
 C {lab_pin.sym} 2000 330 0 1 {name=l42 lab=PCN}
 C {lab_pin.sym} 1960 300 0 0 {name=l43 lab=IB}
 C {lab_pin.sym} 2000 300 0 1 {name=l44 lab=AVDD}
-T {4 uA source = tail/2 for slew} 2050 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MP8 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 uA source = tail/2 for slew, L=12 for offset} 2050 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MP8 L=12 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l45 lab=AVDD}
 C {lab_pin.sym} 2420 330 0 1 {name=l46 lab=PCP}
 C {lab_pin.sym} 2380 300 0 0 {name=l47 lab=IB}
 C {lab_pin.sym} 2420 300 0 1 {name=l48 lab=AVDD}
-T {4 uA source = tail/2 for slew} 2470 280 0 0 0.2 0.2 {}
+T {4 uA source = tail/2 for slew, L=12 for offset} 2470 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MP9 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l49 lab=PCN}
 C {lab_pin.sym} 320 530 0 1 {name=l50 lab=OUTN}
@@ -101,19 +101,19 @@ C {lab_pin.sym} 740 530 0 1 {name=l54 lab=OUTP}
 C {lab_pin.sym} 700 500 0 0 {name=l55 lab=VBPC}
 C {lab_pin.sym} 740 500 0 1 {name=l56 lab=AVDD}
 T {PMOS cascode} 790 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 500 0 0 {name=MP11 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 500 0 0 {name=MP11 L=12 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 470 0 1 {name=l57 lab=AVDD}
 C {lab_pin.sym} 1160 530 0 1 {name=l58 lab=VBN}
 C {lab_pin.sym} 1120 500 0 0 {name=l59 lab=IB}
 C {lab_pin.sym} 1160 500 0 1 {name=l60 lab=AVDD}
 T {0.5 uA bias branch} 1210 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MN12 L=12 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MN12 L=16 W=4.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 470 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 1580 530 0 1 {name=l62 lab=AVSS}
 C {lab_pin.sym} 1540 500 0 0 {name=l63 lab=VBN}
 C {lab_pin.sym} 1580 500 0 1 {name=l64 lab=AVSS}
 T {VBN: replica at sink density} 1630 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 500 0 0 {name=MP13 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 500 0 0 {name=MP13 L=12 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 1 {name=l65 lab=AVDD}
 C {lab_pin.sym} 2000 530 0 1 {name=l66 lab=VBNC}
 C {lab_pin.sym} 1960 500 0 0 {name=l67 lab=IB}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2420 530 0 1 {name=l70 lab=AVSS}
 C {lab_pin.sym} 2380 500 0 0 {name=l71 lab=VBNC}
 C {lab_pin.sym} 2420 500 0 1 {name=l72 lab=AVSS}
 T {VBNC: long L puts fold node near 0.23 V} 2470 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MN15 L=12 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MN15 L=16 W=4.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l73 lab=VBPC}
 C {lab_pin.sym} 320 730 0 1 {name=l74 lab=AVSS}
 C {lab_pin.sym} 280 700 0 0 {name=l75 lab=VBN}
