@@ -1,4 +1,4 @@
-* saunify comparator settling into its unit-capacitor load
+* saunify comparator settling into the drawn unit-capacitor array
 .param period=7.8125u half=3.90625u tr=2n
 
 * supplies
@@ -36,11 +36,15 @@ Rinn inns inn 10k
 xcmp inp inn t21 t7 t15 outp outn p1 p1b p1d p1db p2 p2b stb vref avdd 0 saunify_comparator
 xls outp outn out outb vref avdd 0 saunify_levelshift
 
-* unit caps of both integrators and wiring
+* unit-cap array, this comparator on LP14 and LN14, the other latches at VREF
 Vvg vg 0 0.75
-xcu1p outp vg sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1
+xcaps vg vg vg vg vg vg
++ vref vref vref vref vref vref vref vref vref vref vref vref vref vref outp
++ vref vref vref vref vref vref vref vref vref vref vref vref vref vref outn
++ 0 saunify_unitcaps
+
+* integrator 2 unit caps and the wiring between the arrays
 xcu2p outp vg sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1
-xcu1n outn vg sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1
 xcu2n outn vg sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1
 Cwp outp 0 30f
 Cwn outn 0 30f

@@ -22,7 +22,7 @@ switch junctions and never did this.
 ## Fix
 The unused taps are no longer nodes. Each end of the string is one
 res_xhigh_po_1p41 of L = 53.39 um, which matches seven 7.6 um units in series
-(78.9 kOhm at tt, both heads counted). Drawn as seven units, it reduces to the
-same resistor once LVS merges series resistors. The tap voltages and the string
-current are unchanged. Small MIM caps on the used taps were tried first and
+(78.9 kOhm at tt, both heads counted). The layout draws it as one device too,
+since seven units in series would bring back floating nodes of the same kind.
+The tap voltages and the string current are unchanged. Small MIM caps on the used taps were tried first and
 made it worse: the runaway came at cycle 14 instead of 161.
