@@ -3,10 +3,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/saunify_*.tcl))
 
-.PHONY: all netlist clean
+.PHONY: all netlist layout clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -17,12 +19,34 @@ build/netlist/%.spice: cells/%.sch
 		-o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# each script draws its cell in the current folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no layout $@"; tail -20 $(dir $@)$*.log; exit 1; }
+
 clean:
 	rm -rf build
 
-.PHONY: test modulator
+CROSSING_CORNERS := ss ff_1v7 ss_rc_low ff_rc_high
+CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
+
+.PHONY: test modulator crossings
 test:
+	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 modulator: netlist
 	signoff sim signoff/saunify.toml modulator --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 3 \
+			--out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
+	done; done

@@ -91,3 +91,61 @@ and the bench or run that now covers it. No requirement was relaxed.
      - A cross-coupled level shifter driven by VREF-domain inverters on both
        latch outputs, which holds the decision through the latch reset.
      - supply current from the modulator bench at ff
+
+Review of the first whole modulator
+-----------------------------------
+
+The first landing was read again from its netlists, benches and notes, with a
+rerun of the modulator bench at tt with three mismatch samples and a traced
+rerun of sample 3 at zero input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Mismatch sample 3 at zero input: at the strobe of cycle 15 (121.204 us)
+       VCM jumps from 0.745 V to 12.5 V within 60 ps, AVDD is pulled to
+       2.35 V and the latches stop deciding for nine cycles. This is a false
+       solution of the res_xhigh_po model under KLU with trapezoidal
+       integration, not a circuit fault.
+     - critical
+     - The modulator bench integrates with Gear. Every run is rejected, with
+       a message and a non-zero exit, when AVDD, VREF, VCM or an integrator
+       output leaves its physical range.
+     - modulator bench in every run; tests of the range check; the traced
+       rerun of sample 3 (design note on the modulator run time)
+   * - 12
+     - Mismatch sample 2 reads +0.60, +0.40 and +0.87 % FS at zero and
+       +-half scale, about 4.8 mV of input offset against 4 mV allowed.
+     - major
+     - OTA1 offset brought down by device area (design note on the OTA1
+       offset).
+     - mean_code_mismatch; ota1_offset bench (30 samples, printed)
+   * - 13
+     - Cs1 = 28 Cu sets full scale to 0.8036 V and spends 0.22 % FS of the
+       0.5 % FS at half scale.
+     - minor
+     - Cs1 is 28 units and one Cu/8 a side, in the common-centroid array.
+     - mean_code rows at +-half scale
+   * - 14
+     - On a fresh machine the README's test command stops with 'No module
+       named pytest'.
+     - minor
+     - ``make test`` installs the Python requirements first, and
+       ``make modulator`` builds the netlists and layouts it needs.
+     - .ci/run in a clean clone with an empty HOME
+   * - 15
+     - CI took 2,503 s on 8 cores for 24 modulator runs of about 27,000
+       points at 14 ms each. A 2-core machine would need well over an hour
+       before the layout, model and flow are added.
+     - major
+     - The level shifters lost their output inverters, and the bench
+       integrates with looser trtol and reltol, shown not to move the mean
+       code.
+     - cpu_seconds from the modulator bench; CI time printed by .ci/run
