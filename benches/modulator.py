@@ -17,6 +17,13 @@ PERIOD = 1 / 128e3
 STEPS_PER_PERIOD = 32
 SAMPLE_PHASE = 31 / 32
 LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
+# KLU once jumped to a false solution at a strobe edge (the string tap VCM at
+# 12.5 V, AVDD pulled to 2.35 V), with trapezoidal and with Gear integration.
+# A run that leaves the physical range is run once more on the Sparse solver,
+# which is 2.5 times slower. trtol and reltol are loose, which did not move the
+# mean code by more than one code in 200 cycles.
+OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3"
+RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
 SPICEINIT = """set num_threads=1
@@ -62,10 +69,7 @@ CQREF qref 0 1
 RQREF qref 0 1e15
 
 .ic {ic}
-* KLU with trapezoidal integration once jumped to a false solution at a strobe
-* edge (the string tap VCM at 12.5 V). Gear integration stayed physical, and the
-* looser trtol and reltol pay for its extra time points.
-.options interp klu method=gear trtol=40 reltol=2e-3
+{options}
 .tran {step} {stop}
 .control
 save {saves}
@@ -84,7 +88,7 @@ meas tran qref_b find v(qref) at={t_last}
 """
 
 
-def deck(vin, settle, count, env):
+def deck(vin, settle, count, env, options=OPTIONS):
     period = PERIOD
     cycles = settle + count
     bits = " ".join(f"d{bit}" for bit in range(15))
@@ -93,8 +97,12 @@ def deck(vin, settle, count, env):
     initial.update({f"xmod.{integrator}.{node}": 0.75
                     for integrator in ("xint1", "xint2") for node in ("sp", "sn")})
     initial.update({"qdd": 0.0, "qref": 0.0})
+    # the string tap is pinned too, since the operating point once settled with
+    # VCM at 2.46 V and AVDD at 2.30 V
+    initial["xmod.vcm"] = float(env["SIGNOFF_VREF"]) / 2
     return DECK.format(
         vin=vin,
+        options=options,
         header=env["SIGNOFF_HEADER"],
         netlist=env["SIGNOFF_NETLIST"],
         above=above,
@@ -121,52 +129,66 @@ def figure(log, name):
     return float(found[-1])
 
 
+def simulate(work, levels, settings, env, options, suffix):
+    """Single-threaded ngspice runs of the levels side by side; their folders."""
+    runs = {}
+    for name, vin in levels.items():
+        folder = work / f"{name}{suffix}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(deck(vin, settings.settle, settings.count, env, options))
+        log = open(folder / "run.log", "w")
+        runs[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                    stdout=log, stderr=subprocess.STDOUT))
+    failed = []
+    for name, (folder, log, process) in runs.items():
+        if process.wait() != 0:
+            failed.append(name)
+        log.close()
+    if failed:
+        sys.exit(f"ngspice failed at {', '.join(failed)}{suffix}")
+    return {name: folder for name, (folder, _, _) in runs.items()}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle", type=int, default=12)
     parser.add_argument("--count", type=int, default=200)
-    options = parser.parse_args()
+    settings = parser.parse_args()
     env = os.environ
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env["SIGNOFF_VREF"])
     work = Path(env["SIGNOFF_DIR"])
 
-    runs = {}
-    for name, vin in LEVELS.items():
-        folder = work / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.sp").write_text(deck(vin, options.settle, options.count, env))
-        log = open(folder / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in runs.items():
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if failed:
-        sys.exit(f"ngspice failed at {', '.join(failed)}")
-
     ranges = rangecheck.physical_ranges(vdd, vref)
-    for name in LEVELS:
+    folders = simulate(work, LEVELS, settings, env, OPTIONS, "")
+    rejected = {}
+    for name, folder in folders.items():
         try:
-            rangecheck.check(work / name / "nodes.txt", ranges)
+            rangecheck.check(folder / "nodes.txt", ranges)
         except meancode.MeasurementError as error:
-            sys.exit(f"run {name} rejected: {error}")
+            print(f"run {name} left the physical range, run again on Sparse: {error}", file=sys.stderr)
+            rejected[name] = LEVELS[name]
+    if rejected:
+        folders.update(simulate(work, rejected, settings, env, RERUN_OPTIONS, "_rerun"))
+        for name in rejected:
+            try:
+                rangecheck.check(folders[name] / "nodes.txt", ranges)
+            except meancode.MeasurementError as error:
+                sys.exit(f"run {name} rejected on KLU and on Sparse: {error}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     errors = {}
     supply = []
     reference = []
-    duration = options.count * PERIOD
+    duration = settings.count * PERIOD
     for name, vin in LEVELS.items():
-        folder = work / name
+        folder = folders[name]
         log = (folder / "run.log").read_text()
         if re.search(r"^(Error|ERROR)", log, re.MULTILINE):
             sys.exit(f"ngspice reported an error at {name}")
         rows = meancode.read_samples(folder / "samples.txt")
-        code_list = meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, options.settle, options.count)
+        code_list = meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, settings.settle, settings.count)
         errors[name] = meancode.mean_code_error_pct(code_list, vin)
         print(f"mean_code_{name} = {sum(code_list) / len(code_list):.5f}")
         print(f"mean_code_error_signed_pct_{name} = {errors[name]:.4f}")
@@ -184,6 +206,7 @@ def main():
     print(f"mean_code_error_pct = {abs(worst):.4f}")
     print(f"supply_current_ua = {1e6 * max(supply):.3f}")
     print(f"vref_current_ua = {1e6 * max(reference):.3f}")
+    print(f"reruns = {len(rejected)}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
