@@ -34,12 +34,12 @@ clean:
 CROSSING_CORNERS := ss ff_1v7 ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
 
-.PHONY: test modulator crossings
+.PHONY: test modulator crossings core-png
 test:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-modulator: netlist
+modulator: netlist layout
 	signoff sim signoff/saunify.toml modulator --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -50,3 +50,7 @@ crossings: netlist layout
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 3 \
 			--out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
 	done; done
+
+# picture of the drawn core for the README
+core-png: layout
+	klayout -zz -r layout/plot_core.py -rd out=doc/img/quantizer_core.png
