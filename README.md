@@ -19,56 +19,82 @@ AVDD for the decimator.
 
 ```
  bridge --2.5k--> integrator 1 -----> integrator 2 -----> 15 comparators ---> level shifters --> D[14:0]
- (VINP, VINN)     OTA1, Cs1 = 28 Cu    OTA2, Cs2, Ci2      caps subtract the    (VREF -> AVDD)
-                  Ci1 = 70 Cu          15 Cu2 a side       threshold, latch
-                  15 Cu1 a side        ^                   on VREF
+ (VINP, VINN)     OTA1, Cs1 =          OTA2, Cs2, Ci2      caps subtract the    (VREF -> AVDD)
+                  28.125 Cu, Ci1 =     15 Cu2 a side       threshold, latch
+                  70 Cu, 15 Cu1 a side ^                   on VREF
                   ^                    |                       |
                   +--------------------+---- LP[14:0], LN[14:0] (0 / VREF) --+
                                                                           |
- CLK --> clock generator (P1, P1D, P2, P2D, STB, P2I)   string on VREF: taps T1..T27, VCM = T14
+ CLK --> clock generator (P1, P1D, P2, P2D, STB, P2I)   string on VREF: taps T7..T21, VCM = T14
  bias cell (beta multiplier with start-up) --> OTA1, OTA2
 ```
 
 The loop is the Boser-Wooley form with two delaying integrators, a1 = 0.4,
 a2 = 2.5 and b2 = 2, which gives NTF = (1 - z^-1)^2 with a quantizer gain of
-one. Every coefficient is a ratio of the same MIM unit Cu (35.6 fF).
+one. Every coefficient is a ratio of the same MIM unit Cu (4.07 um square,
+35.8 fF in the kit's model). Cs1 is 28 units and one Cu/8, so that full scale
+is exactly 15 Cu x VREF/2 over Cs1.
+
+## Quantizer core
+
+The string, the comparator with its level shifter and the unit-cap array of
+integrator 1 are drawn in Magic, one Tcl script a cell in layout/, and
+simulated from their extracted netlists (capacitance only) in every bench.
+
+![drawn quantizer core](doc/img/quantizer_core.png)
+
+From left: the threshold string (14 matched units with dummies, the two end
+resistors as single devices above them), one comparator with its level shifter
+on top (15 stand side by side), and the common-centroid array of Cs1 and the
+15 Cu1 of each side inside a ring of dummies. The picture is made by
+`make core-png` (layout/plot_core.py in KLayout).
+
+| cell | size | extracted wiring | notes |
+|---|---|---|---|
+| saunify_string | 59.1 x 20.5 um | 64 fF | design note on the unit-cap and string layout |
+| saunify_comparator | 21.0 x 40.8 um | | design note on the comparator layout |
+| saunify_levelshift | 21.0 x 8.25 um | 27 fF | design note on the level shifter layout |
+| saunify_unitcaps | 122 x 63 um | | design note on the unit-cap and string layout; LPi and LNi loads equal within 0.005 fF |
 
 ## Results
 
-Figures are from schematic simulation with kit devices, junction areas and
-estimated wire loads. No layout is drawn yet and the model is not built, so no
-figure comes from an extracted layout or from the model.
+Figures come from ngspice with kit devices and junction areas. The quantizer
+core (string, comparators, level shifters, unit-cap array of integrator 1) is
+simulated from its extracted layout, capacitance only, and everything else from
+its schematic with estimated wire loads. The model is not built, so no figure
+comes from it. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C.
 
-All figures below come from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone (schematic, kit devices, corners tt 1.8 V 27 C,
-ss 1.7 V -40 C, ff 1.9 V 105 C). The figure is the worst over the corners the
-row names.
+The figures below come from `signoff sim` runs of single benches while the
+design was closed: `signoff sim signoff/saunify.toml modulator --corner tt
+--samples 5`, `--corner ff,ss --samples 0`, and the short benches at every
+corner. The margin is the distance to the limit.
 
-| row | bench | limit | result | corners | status |
-|---|---|---|---|---|---|
-| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.267 % FS | tt | met |
-| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.267 % FS | tt, ss, ff | met |
-| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 2.87 % FS | tt | open, see the design note on the mismatch run |
-| OTA1 DC gain | ota1_ac | >= 60 dB | 70.9 dB | tt, ss, ff | met |
-| OTA1 phase margin | ota1_ac | >= 60 deg | 85.0 deg | tt, ss, ff | met |
-| OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | tt, ss, ff | met |
-| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | tt, ss, ff | met |
-| bias start-up, fast and slow ramp | bias_startup | started | 1 | tt, ss, ff | met |
-| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0015 mV | ss | schematic only, the row asks for the extracted latch |
-| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 5.06 mV | tt | met |
-| analog supply current | modulator | <= 50 uA | 28.6 uA | tt | met |
-| VREF current (no limit) | modulator | | 5.25 uA | tt | printed |
-| peak SNDR, SNDR with cap mismatch, model agreement, dynamic range | model | | not built | | open |
-| decimator bench, reset, flow and slack | decimator_* | | not built | | open |
+| row | bench | limit | result | margin | corners | view |
+|---|---|---|---|---|---|---|
+| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.43 % FS | tt | extracted core |
+| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.43 % FS | tt, ss, ff | extracted core |
+| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.23 % FS | tt | extracted core |
+| OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | tt, ss, ff | schematic |
+| OTA1 phase margin | ota1_ac | >= 60 deg | 83.0 deg | 23.0 deg | tt, ss, ff | schematic |
+| OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | tt, ss, ff | schematic |
+| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | 29.5 deg | tt, ss, ff | schematic |
+| bias start-up, fast and slow ramp | bias_startup | started | 1 | | tt, ss, ff | schematic |
+| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted |
+| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | see CI | | tt | extracted |
+| analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | tt | extracted core |
+| VREF current (no limit) | modulator | | 5.36 uA | | tt | extracted core |
+| OTA1 offset sigma, 30 samples (no limit) | ota1_offset | | 0.58 mV | | tt | schematic |
+| peak SNDR, SNDR with cap mismatch, model agreement, dynamic range | model | | not built | | | |
+| decimator bench, reset, flow and slack | decimator_* | | not built | | | |
 
-At ss the supply current is 19.1 uA and at ff 43.5 uA (modulator bench). In the
-mean-code runs the errors at tt are 0.00, -0.27 and +0.20 % FS at 0, +half and
--half scale. About 0.22 % FS of the half-scale error is by design, since
-Cs1 = 28 Cu sets full scale to 0.8036 V.
+The supply current is 19.6 uA at ss and 43.7 uA at ff. The crossings of the
+ranges are in doc/crossings.md. One of them, ff devices at 1.7 V and 105 C,
+misses the mean-code limit (1.0 % FS) and is open in signoff/pending.
 
 Noise has not been simulated in the loop: ngspice devices are silent in
 transient. OTA1's input-referred noise from 10 Hz to 1 kHz, from a .noise run
-outside CI, is 5.7 uV rms at tt and 6.0 uV at ss, 105 C.
+outside CI, is 5.8 uV rms at tt and 5.9 uV at ss, 105 C (design note on OTA1
+flicker noise).
 
 ## Ports of saunify_modulator
 
@@ -83,37 +109,40 @@ outside CI, is 5.7 uV rms at tt and 6.0 uV at ss, 105 C.
 
 ## Use
 
-The sign-off tool `signoff` is required, next to ngspice, xschem and the
-SKY130 PDK under `$PDK_ROOT`. Only a SIGNOFF PASS from `signoff run` is signed
-off. Rows not met yet are listed with their reason in `signoff/pending`.
+The sign-off tool `signoff` is required, next to ngspice, xschem, Magic,
+Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a SIGNOFF PASS from
+`signoff run` is signed off. Rows not met yet are listed with their reason in
+`signoff/pending`.
 
-Set up (netlist the xschem leaf cells) and run the main bench at the typical
-corner:
+Run the main bench at the typical corner (this netlists the leaf cells and
+draws the quantizer core first):
 
 ```
-make all
 make modulator
 ```
 
-Run the tests:
+Run the tests (this installs the Python requirements first):
 
 ```
 make test
 ```
 
+Other targets: `make crossings` runs each block's shortest bench at the
+crossings of the ranges (doc/crossings.md), and `make core-png` redraws the
+picture above.
+
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs the tests. It
-took 2,503 s on the 8-core machine, most of it the modulator bench, which runs
-24 single-threaded ngspice runs (three corners and five mismatch samples, three
-input levels each) of about 27,000 time points.
+configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
+its wall time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, the integrators, quantizer and modulator as SPICE |
-| benches/ | ngspice decks, and the modulator bench script |
-| saunify/ | measurement code (mean code from the thermometer outputs) |
-| tests/ | tests of the measurement code, cases in tests/cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic Tcl scripts of the drawn cells, and the script of the core picture |
+| benches/ | ngspice decks, the modulator and OTA1 offset bench scripts, the crossing corners |
+| saunify/ | measurement code (mean code from the thermometer outputs, physical range of a run) |
+| tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, crossings, design notes and the core picture |

@@ -1,4 +1,4 @@
-# Modulator bench: run time
+# Modulator bench: run time and integration settings
 
 ## Measured per time point
 The modulator bench was first run for 10 cycles (2 settling, 8 counted) at tt,
@@ -11,16 +11,10 @@ three single-threaded ngspice runs side by side on the 8-core machine:
 | trtol = 20, tmax = T/8, KLU | 1087 | 8563 | 32.1 s | 30 |
 | trtol = 20, tmax = T/8, reltol = 2e-3, KLU | 861 | 7676 | 27.7 s | 32 |
 
-Without KLU the same deck took 15 ms a point where KLU took 10.5 ms, both with
-other runs on the machine. The cost follows the Newton iterations, about seven
-a time point and 3.3 ms each for the roughly 800 transistors, more than the time
-points. Most points sit within 60 ns of the two clock edges.
-
-## What was kept
-The bench uses KLU and trtol = 20 with the output interpolated to 32 points a
-period. At -0.4 V, 200 counted cycles gave the same mean code with trtol = 7
-(48,504 points) and trtol = 20 (28,718 points), -7.47 in both. reltol stays at
-its default, since its effect on the integrator charge was not checked.
+The cost follows the Newton iterations, about seven a time point, more than
+the time points. Most points sit within 150 ns of the two clock edges, where
+the eleven phases and the fifteen latches switch one after another. Of the
+analysis time, about three quarters is spent loading the devices.
 
 ## Failure: time-out with the mismatch samples
 `signoff sim ... modulator --corner tt` starts the five mismatch samples of the
@@ -30,3 +24,63 @@ time limit of 20 minutes ran out. The bench limit is now 60 minutes and the
 settling cycles went from 20 to 12 (the integrator states had settled by cycle
 11 in a traced run at -0.4 V). While designing, `make modulator` runs the
 typical corner alone (`--samples 0`).
+
+## Failure: false solutions
+Mismatch sample 3 at zero input went wrong at the strobe of cycle 15: VCM rose
+to 12.5 V and AVDD to 2.35 V, and the latches stopped deciding. The same deck
+for 17 cycles (2 settling) reproduced it with trapezoidal integration on KLU.
+These runs were made with the first level shifter, in the folder of a scratch
+script outside the repository:
+
+| options | time points | iterations | analysis time | VCM over the run |
+|---|---|---|---|---|
+| trap, trtol = 20, KLU | 2106 | 14764 | 28.3 s | 0.73 to 12.5 V |
+| Gear, trtol = 20, KLU | 3655 | 19349 | 44.6 s | 0.73 to 0.78 V |
+| trap, trtol = 20, Sparse 1.3 | 2090 | 14805 | 72.2 s | 0.73 to 0.78 V |
+| Gear, trtol = 40, reltol = 2e-3, KLU | 1784 | 14018 | 22.5 s | 0.73 to 0.78 V |
+
+The last line was taken. It was not proof against the fault: at the crossing of
+ss devices with low resistors and capacitors (1.7 V, -40 C), one run with Gear
+on KLU jumped the same way at the strobe of cycle 210, VCM to 11.4 V and AVDD
+to 2.39 V. Every run is now checked against the physical range of AVDD, VREF,
+VCM and the integrator outputs, and a run outside it is made once more on the
+Sparse solver. A rerun that also leaves the range fails the bench.
+
+A third kind came from layout. The first drawn string built each end resistor
+from seven units in series, and the extracted netlist kept the six nodes
+between them with about 1 fF each. In a 212-cycle run at +half scale one of
+them ran away to -1.1e9 V at 1640 us and took VCM to 2.3 V, while the
+schematic string stayed physical over the same run. Each end is now one device
+in the layout too.
+
+## Tolerances against mean code
+Loose trtol and reltol cut the points, so they were checked on the mean code
+over 200 cycles at +half scale, tt, schematic:
+
+| options | time points | analysis time | mean code |
+|---|---|---|---|
+| Gear, default trtol and reltol, KLU | 76,448 | 684 s | 7.48 |
+| Gear, trtol = 40, reltol = 2e-3, KLU | 21,805 | 287 s | 7.47 |
+| trap, trtol = 20, KLU (the first setting) | 27,229 | 338 s | 7.47 |
+
+One code in 200 cycles moves the mean by 0.01, or 0.067 % FS.
+
+A larger maximum step (tmax = T/4) saved 12 % of the iterations, but the
+interpolated output then swung between the sparse points (AVDD read 2.8 V in
+the traced samples) and the latched bits read undecided after `linearize`, so
+the step stays at T/32.
+
+## Device count
+The level shifters had 12 transistors each, 180 of the roughly 680 in the loop.
+On an 8-cycle run at tt (Gear, trtol = 40, reltol = 2e-3) the loop took 12.2 s
+and 6408 iterations with them, 8.3 s and 5729 iterations with the output
+inverters removed, and 7.4 s without level shifters at all. The output
+inverters are gone, and the decimator's input cells buffer D.
+
+The drawn comparator added cost back. Its extracted netlist holds 39
+transistors where the schematic has 23, since the input and latch pairs and
+the wide switches are split for interdigitation and the pairs have dummies.
+On 17 cycles at tt it took 25.5 s and 9372 iterations, against 21.6 s and
+12,911 iterations for the schematic comparator. Dropping the dummies would save
+about a tenth of the load time, and was not done: the matching is worth more
+than the minutes.
