@@ -115,17 +115,21 @@ rerun of sample 3 at zero input.
        solution of the res_xhigh_po model under KLU with trapezoidal
        integration, not a circuit fault.
      - critical
-     - The modulator bench integrates with Gear. Every run is rejected, with
-       a message and a non-zero exit, when AVDD, VREF, VCM or an integrator
-       output leaves its physical range.
+     - The modulator bench checks every run against the physical range of
+       AVDD, VREF, VCM and the integrator outputs. A run outside it is made
+       once more on the Sparse solver, and the bench fails with a message if
+       that one leaves the range too. Gear integration and VCM pinned in the
+       initial conditions make such runs rarer, but Gear alone did not stop
+       them (design note on the modulator run time).
      - modulator bench in every run; tests of the range check; the traced
        rerun of sample 3 (design note on the modulator run time)
    * - 12
      - Mismatch sample 2 reads +0.60, +0.40 and +0.87 % FS at zero and
        +-half scale, about 4.8 mV of input offset against 4 mV allowed.
      - major
-     - OTA1 offset brought down by device area (design note on the OTA1
-       offset).
+     - OTA1 offset sigma cut from 1.56 to 0.58 mV (30 samples) by device
+       area on the pair, the PMOS sources and the sinks (design note on the
+       OTA1 offset).
      - mean_code_mismatch; ota1_offset bench (30 samples, printed)
    * - 13
      - Cs1 = 28 Cu sets full scale to 0.8036 V and spends 0.22 % FS of the
@@ -147,5 +151,7 @@ rerun of sample 3 at zero input.
      - major
      - The level shifters lost their output inverters, and the bench
        integrates with looser trtol and reltol, shown not to move the mean
-       code.
+       code. The extracted comparator and Gear took the saving back, so the
+       target of about 75 core-minutes is missed and open in the pending
+       list.
      - cpu_seconds from the modulator bench; CI time printed by .ci/run
