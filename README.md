@@ -45,8 +45,9 @@ simulated from their extracted netlists (capacitance only) in every bench.
 
 From left: the threshold string (14 matched units with dummies, the two end
 resistors as single devices above them), one comparator with its level shifter
-on top (designed to abut in a row of 15, which is not assembled yet), and the common-centroid array of Cs1 and the
-15 Cu1 of each side inside a ring of dummies. The picture is made by
+on top, and the common-centroid array of Cs1 and the 15 Cu1 of each side inside
+a ring of dummies. The comparator and level shifter are drawn to abut in a row
+of 15, which is not assembled yet. The picture is made by
 `make core-png` (layout/plot_core.py in KLayout).
 
 | cell | size | extracted wiring | notes |
