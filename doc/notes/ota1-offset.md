@@ -49,4 +49,4 @@ Figures are from the schematic. The corners are tt 1.8 V 27 C, ss 1.7 V -40 C an
 
 At the end of P2 (3.85 us) the settling error is below 1 uV at all three corners. The lower loop bandwidth comes from the pair's 2.6 pF of gate capacitance on each summing node (0.4 pF before), which lowers the feedback factor from about 0.56 to 0.38. This capacitance stays on the summing node in both phases, so its charge does not change from cycle to cycle and it adds no gain to the offset at the modulator input. The ota1_ac network is unchanged, because the added capacitance is inside the OTA and the bench's capacitors are still integrator 1's. At ff 105 C 1.7 V the gain is 73.1 dB with 83.0 deg of margin, and at ss 105 C it is 76.4 dB with 84.9 deg.
 
-At the modulator input 0.58 mV becomes 0.89 mV sigma, or 0.11 % FS. The mismatch mean-code row has still to be rerun with these sizes.
+At the modulator input 0.58 mV becomes 0.89 mV sigma, or 0.11 % FS. With these sizes and the drawn core, the five mismatch samples of the modulator read at most 0.27 % FS (design note on the mismatch run).
