@@ -97,9 +97,12 @@ def deck(vin, settle, count, env, options=OPTIONS):
     initial.update({f"xmod.{integrator}.{node}": 0.75
                     for integrator in ("xint1", "xint2") for node in ("sp", "sn")})
     initial.update({"qdd": 0.0, "qref": 0.0})
-    # the string tap is pinned too, since the operating point once settled with
-    # VCM at 2.46 V and AVDD at 2.30 V
+    # The string tap is pinned, since the operating point once settled with VCM
+    # at 2.46 V and AVDD at 2.30 V. The bias start-up latch is set as at a
+    # supply ramp, since a DC operating point can also settle with the bias
+    # cell off and its kick released, which leaves OTA1 without a tail current.
     initial["xmod.vcm"] = float(env["SIGNOFF_VREF"]) / 2
+    initial["xmod.xbias.s"] = float(env["SIGNOFF_VDD"])
     return DECK.format(
         vin=vin,
         options=options,

@@ -11,3 +11,15 @@ The latch is released by an nfet copy of MNA on ng, so it lets go only once ng h
 
 ## Simulator trap
 A single nfet_01v8 with W = 0.42 and L = 20 gives NaN at the operating point at ss, -40 C, even with every node at 0 V. W = 1 at L = 20 and W = 0.42 at L <= 15 are fine. The weak devices here keep L <= 15.
+
+## Failure: bias cell off at the modulator's operating point
+In the first whole CI run with the drawn core, the typical run at -half scale
+read the same code, -1, in every cycle. The modulator deck starts from a DC
+operating point with the supply already up. That operating point had settled
+with the bias cell off and the start-up kick released (CMC near 0 V, OTA1's
+tail at 0.68 V, below its inputs), so OTA1 had no current and integrator 1 did
+not integrate. No supply ramp ever reached the start-up, which only acts while
+the supply rises (bias_startup covers fast and slow ramps). The modulator bench
+now sets the start-up latch as it is during a ramp (node s at AVDD) in its
+initial conditions. The same deck then started the cell, and from cycle 12 on
+read 3 and 4 ones a cycle, as -half scale should.
