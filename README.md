@@ -50,12 +50,12 @@ a ring of dummies. The comparator and level shifter are drawn to abut in a row
 of 15, which is not assembled yet. The picture is made by
 `make core-png` (layout/plot_core.py in KLayout).
 
-| cell | size | extracted wiring | notes |
+| cell | size | extracted wiring (CI run) | notes |
 |---|---|---|---|
-| saunify_string | 59.1 x 20.5 um | 64 fF | design note on the unit-cap and string layout |
-| saunify_comparator | 21.0 x 40.8 um | | design note on the comparator layout |
+| saunify_string | 59.1 x 20.5 um | 47 fF | design note on the unit-cap and string layout |
+| saunify_comparator | 21.0 x 40.8 um | 176 fF | design note on the comparator layout |
 | saunify_levelshift | 21.0 x 8.25 um | 27 fF | design note on the level shifter layout |
-| saunify_unitcaps | 122 x 63 um | | design note on the unit-cap and string layout; LPi and LNi loads equal within 0.005 fF |
+| saunify_unitcaps | 122 x 63 um | 903 fF | design note on the unit-cap and string layout; LPi and LNi loads equal within 0.005 fF |
 
 ## Results
 
@@ -65,32 +65,43 @@ simulated from its extracted layout, capacitance only, and everything else from
 its schematic with estimated wire loads. The model is not built, so no figure
 comes from it. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C.
 
-The figures below come from `signoff sim` runs of single benches while the
-design was closed: `signoff sim signoff/saunify.toml modulator --corner tt
---samples 5`, `--corner ff,ss --samples 0`, and the short benches at every
-corner. The margin is the distance to the limit.
+Every figure in the table comes from one `signoff run signoff/saunify.toml`,
+made by `.ci/run` on a clean clone (SIGNOFF OPEN: every row that failed is in
+signoff/pending). The latch row is the same figure as the extracted row of
+`signoff run signoff/saunify_quantizer_core.toml` in that run, which gave
+SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells, the latch row
+and the planted layout fault). The figure is the worst over the corners the row
+names, and the margin is its distance to the limit.
 
 | row | bench | limit | result | margin | corners | view |
 |---|---|---|---|---|---|---|
-| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.43 % FS | tt | extracted core |
-| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.43 % FS | tt, ss, ff | extracted core |
-| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.23 % FS | tt | extracted core |
+| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | extracted core |
+| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | extracted core |
+| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt | extracted core |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | tt, ss, ff | schematic |
 | OTA1 phase margin | ota1_ac | >= 60 deg | 83.0 deg | 23.0 deg | tt, ss, ff | schematic |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | tt, ss, ff | schematic |
 | OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | 29.5 deg | tt, ss, ff | schematic |
 | bias start-up, fast and slow ramp | bias_startup | started | 1 | | tt, ss, ff | schematic |
 | latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted |
-| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | see CI | | tt | extracted |
+| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.20 mV | 1.80 mV | tt | extracted comparator |
 | analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | tt | extracted core |
-| VREF current (no limit) | modulator | | 5.36 uA | | tt | extracted core |
-| OTA1 offset sigma, 30 samples (no limit) | ota1_offset | | 0.58 mV | | tt | schematic |
+| VREF current (no limit) | modulator | | 5.37 uA | | tt | extracted core |
 | peak SNDR, SNDR with cap mismatch, model agreement, dynamic range | model | | not built | | | |
 | decimator bench, reset, flow and slack | decimator_* | | not built | | | |
 
-The supply current is 19.6 uA at ss and 43.7 uA at ff. The crossings of the
-ranges are in doc/crossings.md. One of them, ff devices at 1.7 V and 105 C,
-misses the mean-code limit (1.0 % FS) and is open in signoff/pending.
+In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
+five mismatch samples read 0.067, 0.267, 0.067, 0.133 and 0.067 % FS. Two of the
+24 modulator runs (samples 2 and 4 at +half scale) started from a false
+operating point, AVDD at 2.30 V, and were run again on the Sparse solver by the
+bench. The planted circuit fault (the bias start-up kick on the wrong line) was
+caught by bias_startup.
+
+OTA1's offset sigma is 0.58 mV over 30 samples at tt (ota1_offset bench,
+`signoff sim signoff/saunify.toml ota1_offset --corner tt`, schematic, outside
+CI, since no row uses it). The crossings of the ranges are in doc/crossings.md.
+One of them, ff devices at 1.7 V and 105 C, misses the mean-code limit
+(1.0 % FS) and is open in signoff/pending.
 
 Noise has not been simulated in the loop: ngspice devices are silent in
 transient. OTA1's input-referred noise from 10 Hz to 1 kHz, from a .noise run
@@ -134,7 +145,11 @@ picture above.
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
-its wall time.
+its wall time. On the 8-core machine it took 2,404 s. The modulator bench
+prints its CPU seconds for each corner and sample: 15,451 s in all in that run
+(258 core-minutes with the machine fully loaded, including the two reruns on
+Sparse), which is over the budget of the architecture and open in
+signoff/pending.
 
 ## Layout of the repository
 

@@ -84,3 +84,12 @@ On 17 cycles at tt it took 25.5 s and 9372 iterations, against 21.6 s and
 12,911 iterations for the schematic comparator. Dropping the dummies would save
 about a tenth of the load time, and was not done: the matching is worth more
 than the minutes.
+
+## In CI
+In the `.ci/run` of the drawn core on the 8-core machine, the 24 runs of the
+modulator bench took 15,451 CPU seconds, about 640 s a run with all 24 side by
+side, against about 330 s for one run on a quiet machine. Two runs started
+from a false operating point and were run again on Sparse (2,350 s for their
+corner against 1,700 s). The whole CI took 2,404 s. The target of about 75
+core-minutes for the bench is missed by a factor of two to three, and stays
+open in the pending list.
