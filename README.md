@@ -32,8 +32,8 @@ AVDD for the decimator.
 The loop is the Boser-Wooley form with two delaying integrators, a1 = 0.4,
 a2 = 2.5 and b2 = 2, which gives NTF = (1 - z^-1)^2 with a quantizer gain of
 one. Every coefficient is a ratio of the same MIM unit Cu (4.07 um square,
-35.8 fF in the kit's model). Cs1 is 28 units and one Cu/8, so that full scale
-is exactly 15 Cu x VREF/2 over Cs1.
+35.8 fF in the kit's model). Cs1 is 28 units and one Cu/8, so that full scale,
+15 Cu x (VREF/2) / Cs1, is exactly 0.4 V a side.
 
 ## Quantizer core
 
