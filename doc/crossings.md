@@ -36,8 +36,8 @@ VREF is 1.5 V throughout.
 | clock generator | clockgen | STB after P2, ns | 49.8 | 40.9 | 41.1 | 43.3 | 30 to 60 |
 | clock generator | clockgen | P2I after STB, ns | 24.5 | 21.3 | 19.7 | 22.7 | about 20 |
 | comparator, string, level shifter | latch_settle | settling error, mV | 0.0011 | 0.075 | 0.0010 | 0.0054 | <= 1 |
-| switches, unit caps, whole loop | modulator | mean code error, % FS | 0.067 | 1.0 | see below | 0.067 | <= 0.5 |
-| whole loop | modulator | AVDD current, uA | 19.6 | 42.6 | see below | 31.9 | <= 50 at tt |
+| switches, unit caps, whole loop | modulator | mean code error, % FS | 0.067 | 1.0 | 0.133 | 0.067 | <= 0.5 |
+| whole loop | modulator | AVDD current, uA | 19.6 | 42.6 | 26.8 | 31.9 | <= 50 at tt |
 
 The ss column of the modulator is the locked ss corner, from
 `signoff sim signoff/saunify.toml modulator --corner ff,ss --samples 0`. The
@@ -68,5 +68,9 @@ is not found yet, so the case stays open in signoff/pending.
 The first run at ss_rc_low was rejected by the modulator bench's range check.
 At the strobe of cycle 210 (1644.8 us) VCM jumped to 11.4 V and AVDD to 2.39 V
 at -half scale, the same false solution as in the design review (finding 11),
-here with Gear integration. The bench now runs such a run once more on the
-Sparse solver. The result of the rerun is below.
+here with Gear integration. The rerun on Sparse then started from a false
+operating point (AVDD at 2.26 V), so the bench failed. With VCM and the bias
+start-up latch set in the initial conditions, the same corner ran clean with no
+rerun and read 0.133 % FS (the figures in the table). That is not a fix of the
+jump itself, which depends on the time points, so the bench keeps its range
+check and its rerun on Sparse.
