@@ -41,6 +41,8 @@ VREF is 1.5 V throughout.
 
 The ss column of the modulator is the locked ss corner, from
 `signoff sim signoff/saunify.toml modulator --corner ff,ss --samples 0`. The
+ff_1v7 and ff_rc_high modulator runs were made before the bench set VCM and the
+bias start-up in its initial conditions, and were not repeated since. The
 clock generator has no locked row. Its windows are those of the architecture
 (section Timing) and of the design note on the clock generator timing.
 
