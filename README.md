@@ -99,7 +99,8 @@ caught by bias_startup.
 
 OTA1's offset sigma is 0.58 mV over 30 samples at tt (ota1_offset bench,
 `signoff sim signoff/saunify.toml ota1_offset --corner tt`, schematic, outside
-CI, since no row uses it). The crossings of the ranges are in doc/crossings.md.
+CI, since no row uses it). The crossings of the ranges are in the document
+"Crossings of the operating ranges".
 One of them, ff devices at 1.7 V and 105 C, misses the mean-code limit
 (1.0 % FS) and is open in signoff/pending.
 
@@ -140,7 +141,7 @@ make test
 ```
 
 Other targets: `make crossings` runs each block's shortest bench at the
-crossings of the ranges (doc/crossings.md), and `make core-png` redraws the
+crossings of the ranges (see "Crossings of the operating ranges"), and `make core-png` redraws the
 picture above.
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
