@@ -153,25 +153,17 @@ def simulate(work, levels, settings, env, options, suffix):
     return {name: folder for name, (folder, _, _) in runs.items()}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=12)
-    parser.add_argument("--count", type=int, default=200)
-    settings = parser.parse_args()
-    env = os.environ
-    vdd = float(env["SIGNOFF_VDD"])
-    vref = float(env["SIGNOFF_VREF"])
-    work = Path(env["SIGNOFF_DIR"])
-
-    ranges = rangecheck.physical_ranges(vdd, vref)
-    folders = simulate(work, LEVELS, settings, env, OPTIONS, "")
+def run_levels(work, levels, settings, env):
+    """Runs of the levels, each checked against the physical range and rerun once on Sparse."""
+    ranges = rangecheck.physical_ranges(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]))
+    folders = simulate(work, levels, settings, env, OPTIONS, "")
     rejected = {}
     for name, folder in folders.items():
         try:
             rangecheck.check(folder / "nodes.txt", ranges)
         except meancode.MeasurementError as error:
             print(f"run {name} left the physical range, run again on Sparse: {error}", file=sys.stderr)
-            rejected[name] = LEVELS[name]
+            rejected[name] = levels[name]
     if rejected:
         folders.update(simulate(work, rejected, settings, env, RERUN_OPTIONS, "_rerun"))
         for name in rejected:
@@ -179,6 +171,28 @@ def main():
                 rangecheck.check(folders[name] / "nodes.txt", ranges)
             except meancode.MeasurementError as error:
                 sys.exit(f"run {name} rejected on KLU and on Sparse: {error}")
+    return folders, rejected
+
+
+def level_codes(folder, vdd, settings):
+    """Output codes of the counted cycles of one run; its log text."""
+    log = (folder / "run.log").read_text()
+    if re.search(r"^(Error|ERROR)", log, re.MULTILINE):
+        sys.exit(f"ngspice reported an error in {folder.name}")
+    rows = meancode.read_samples(folder / "samples.txt")
+    return rows, meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, settings.settle, settings.count), log
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settle", type=int, default=12)
+    parser.add_argument("--count", type=int, default=200)
+    settings = parser.parse_args()
+    env = os.environ
+    vdd = float(env["SIGNOFF_VDD"])
+    work = Path(env["SIGNOFF_DIR"])
+
+    folders, rejected = run_levels(work, LEVELS, settings, env)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     errors = {}
@@ -186,12 +200,7 @@ def main():
     reference = []
     duration = settings.count * PERIOD
     for name, vin in LEVELS.items():
-        folder = folders[name]
-        log = (folder / "run.log").read_text()
-        if re.search(r"^(Error|ERROR)", log, re.MULTILINE):
-            sys.exit(f"ngspice reported an error at {name}")
-        rows = meancode.read_samples(folder / "samples.txt")
-        code_list = meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, settings.settle, settings.count)
+        rows, code_list, log = level_codes(folders[name], vdd, settings)
         errors[name] = meancode.mean_code_error_pct(code_list, vin)
         print(f"mean_code_{name} = {sum(code_list) / len(code_list):.5f}")
         print(f"mean_code_error_signed_pct_{name} = {errors[name]:.4f}")

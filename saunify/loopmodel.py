@@ -1,0 +1,73 @@
+"""Compiling and running the real-number model in Icarus."""
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from saunify import spectrum
+from saunify.meancode import FULL_SCALE_V, MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / "saunify_model.sv", ROOT / "model" / "saunify_model_tb.sv"]
+FS = 128e3
+RECORD = 65536
+SETTLE = 1024
+# 103 periods in the record: a prime, so the codes repeat only once a record;
+# harmonics 2 to 4 stay in band
+SIGNAL_HZ = 103 * FS / RECORD
+# below this the sine fit reads the shaped noise, not the gain
+GAIN_CHECK_DBFS = -20
+
+
+def compile_model(work):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def run(image, out, parameters, cycles, amplitude_v=0.0, dc_v=0.0, seed=1, noise=True, mismatch=None):
+    """One model run; the largest integrator excursions a side, by name."""
+    arguments = ["vvp", "-n", str(image), f"+cycles={cycles}", f"+out={out}",
+                 f"+amplitude={amplitude_v:.9g}", f"+frequency={SIGNAL_HZ:.9g}", f"+dc={dc_v:.9g}",
+                 f"+seed={seed}", f"+noise={1 if noise else 0}", f"+fs={FS:.9g}"]
+    if parameters is not None:
+        arguments.append(f"+params={parameters}")
+    if mismatch is not None:
+        arguments.append(f"+mismatch={mismatch:.9g}")
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    printed = (result.stdout + result.stderr).upper()
+    if result.returncode != 0 or "FATAL" in printed or "ERROR" in printed:
+        raise MeasurementError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    swings = {}
+    for name in ("swing1_v", "swing2_v"):
+        found = re.search(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
+        if not found:
+            raise MeasurementError(f"model run printed no {name}")
+        swings[name] = float(found.group(1))
+    return swings
+
+
+@dataclass
+class Tone:
+    sndr_db: float
+    amplitude_dbfs: float
+    swing1_v: float
+    swing2_v: float
+
+
+def tone(image, out, parameters, amplitude_dbfs, seed=1, mismatch=None, noise=True):
+    """SNDR of one sine record at amplitude_dbfs, gain checked against the input."""
+    amplitude = FULL_SCALE_V * 10 ** (amplitude_dbfs / 20)
+    swings = run(image, out, parameters, SETTLE + RECORD, amplitude_v=amplitude, seed=seed, noise=noise,
+                 mismatch=mismatch)
+    codes = spectrum.read_record(out, count=RECORD, skip=SETTLE)
+    result = spectrum.measure(codes, FS, SIGNAL_HZ, input_amplitude_v=amplitude, start=SETTLE)
+    if amplitude_dbfs >= GAIN_CHECK_DBFS:
+        spectrum.check_gain(result)
+    return Tone(result.sndr_db, result.amplitude_dbfs, swings["swing1_v"], swings["swing2_v"])
