@@ -34,13 +34,32 @@ clean:
 CROSSING_CORNERS := ss ff_1v7 ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
 
-.PHONY: test modulator crossings core-png
+.PHONY: test modulator model decimator decimator-flow curves crossings core-png
 test:
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 modulator: netlist layout
 	signoff sim signoff/saunify.toml modulator --corner tt --samples 0
+
+# real-number model at the typical corner, with its block runs
+model: netlist layout
+	signoff sim signoff/saunify.toml model --corner tt --samples 0
+
+# decimator bench and reset test in Icarus
+decimator:
+	$(PYTHON) benches/decimator.py bench
+	$(PYTHON) benches/decimator.py reset
+
+# decimator through the stock OpenROAD flow, in build/decimator/flow
+decimator-flow:
+	$(PYTHON) flow/decimator_flow.py
+
+# datasheet curves from the folders of one sign-off run
+RUN ?= build/signoff/saunify/spec
+curves:
+	$(PYTHON) doc/plot_curves.py --sweep-run $(RUN)/model/ss_temp_105 --sweep-corner "ss, 1.7 V, 105 C" \
+		--transfer-run $(RUN)/model/tt --modulator-run $(RUN)/modulator/tt --transfer-corner "tt, 1.8 V, 27 C"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist layout

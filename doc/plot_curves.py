@@ -107,31 +107,29 @@ def plot_transfer(image, parameters, transistor, corner, work, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("model_run", help="folder of one model bench run (its command.log and parameters)")
-    parser.add_argument("--modulator-run", help="folder of the modulator bench run at the same corner")
-    parser.add_argument("--corner", required=True, help="corner name for the titles")
+    parser.add_argument("--sweep-run", required=True, help="model bench folder for the spectrum and the sweep")
+    parser.add_argument("--sweep-corner", required=True)
+    parser.add_argument("--transfer-run", required=True, help="model bench folder for the mean-code curve")
+    parser.add_argument("--modulator-run", required=True, help="modulator bench folder at the same corner")
+    parser.add_argument("--transfer-corner", required=True)
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
     arguments = parser.parse_args()
-    run = Path(arguments.model_run)
     out = Path(arguments.out)
     work = ROOT / "build" / "curves"
     work.mkdir(parents=True, exist_ok=True)
-
-    values = figures(run / "command.log")
-    parameters = run / "model_parameters.txt"
-    if not parameters.exists():
-        raise MeasurementError(f"{parameters} missing")
     image = loopmodel.compile_model(work)
 
-    transistor = []
-    if arguments.modulator_run:
-        measured = figures(Path(arguments.modulator_run) / "command.log")
-        for name, vin in (("neg", -0.4), ("zero", 0.0), ("pos", 0.4)):
-            transistor.append((vin, measured[f"mean_code_error_signed_pct_{name}"]))
+    sweep_run = Path(arguments.sweep_run)
+    values = figures(sweep_run / "command.log")
+    plot_spectrum(image, sweep_run / "model_parameters.txt", values["peak_input_dbfs"], work,
+                  out / "model_spectrum.png")
+    plot_sweep(sweep_points(values), arguments.sweep_corner, out / "sndr_sweep.png")
 
-    plot_spectrum(image, parameters, values["peak_input_dbfs"], work, out / "model_spectrum.png")
-    plot_sweep(sweep_points(values), arguments.corner, out / "sndr_sweep.png")
-    plot_transfer(image, parameters, transistor, arguments.corner, work, out / "mean_code.png")
+    measured = figures(Path(arguments.modulator_run) / "command.log")
+    transistor = [(vin, measured[f"mean_code_error_signed_pct_{name}"])
+                  for name, vin in (("neg", -0.4), ("zero", 0.0), ("pos", 0.4))]
+    plot_transfer(image, Path(arguments.transfer_run) / "model_parameters.txt", transistor,
+                  arguments.transfer_corner, work, out / "mean_code.png")
 
 
 if __name__ == "__main__":
