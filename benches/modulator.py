@@ -73,6 +73,7 @@ RQREF qref 0 1e15
 .tran {step} {stop}
 .control
 save {saves}
+{stops}
 run
 rusage tranpoints trantime
 set wr_singlescale
@@ -103,8 +104,16 @@ def deck(vin, settle, count, env, options=OPTIONS):
     # cell off and its kick released, which leaves OTA1 without a tail current.
     initial["xmod.vcm"] = float(env["SIGNOFF_VREF"]) / 2
     initial["xmod.xbias.s"] = float(env["SIGNOFF_VDD"])
+    # A run that leaves the physical range stops there, so that its rerun on
+    # Sparse starts at once; the range check after the run judges it as before.
+    ranges = rangecheck.physical_ranges(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]))
+    stops = []
+    for name, (low, high) in ranges.items():
+        stops.append(f"stop when {name} > {high:.4f}")
+        stops.append(f"stop when {name} < {low:.4f}")
     return DECK.format(
         vin=vin,
+        stops="\n".join(stops),
         options=options,
         header=env["SIGNOFF_HEADER"],
         netlist=env["SIGNOFF_NETLIST"],

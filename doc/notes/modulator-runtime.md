@@ -53,6 +53,14 @@ them ran away to -1.1e9 V at 1640 us and took VCM to 2.3 V, while the
 schematic string stayed physical over the same run. Each end is now one device
 in the layout too.
 
+A run that leaves the range now stops at the first time point outside it
+(`stop when` on each traced node, at the bounds of the range check), so the
+rerun on Sparse starts at once. In the CI run of the model work, samples 2 and
+4 at +half scale again started from a false operating point and their KLU runs
+went to the end before they were rejected. A 17-cycle run at tt with and
+without the stop conditions gave the same 1755 time points, 13,165 iterations
+and the same samples.
+
 ## Tolerances against mean code
 Loose trtol and reltol cut the points, so they were checked on the mean code
 over 200 cycles at +half scale, tt, schematic:
