@@ -13,12 +13,15 @@ VREF and are subtracted on each comparator's input capacitors, so every latch
 decides near zero difference at one common mode.
 
 Full scale is +-0.8 V differential. The thermometer output is level-shifted to
-AVDD for the decimator.
+AVDD for the decimator, which removes bubbles, counts the ones and filters
+them with a sinc3 decimating by 64 to 22-bit samples at 2 kS/s.
+
+The document "saunify datasheet" gives every figure with the run that made it.
 
 ## Block diagram
 
 ```
- bridge --2.5k--> integrator 1 -----> integrator 2 -----> 15 comparators ---> level shifters --> D[14:0]
+ bridge --2.5k--> integrator 1 -----> integrator 2 -----> 15 comparators ---> level shifters --> D[14:0] --> decimator --> data[21:0]
  (VINP, VINN)     OTA1, Cs1 =          OTA2, Cs2, Ci2      caps subtract the    (VREF -> AVDD)
                   28.125 Cu, Ci1 =     15 Cu2 a side       threshold, latch
                   70 Cu, 15 Cu1 a side ^                   on VREF
@@ -59,43 +62,55 @@ of 15, which is not assembled yet. The picture is made by
 
 ## Results
 
-Figures come from ngspice with kit devices and junction areas. The quantizer
-core (string, comparators, level shifters, unit-cap array of integrator 1) is
-simulated from its extracted layout, capacitance only, and everything else from
-its schematic with estimated wire loads. The model is not built, so no figure
-comes from it. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C.
+Figures come from ngspice with kit devices and junction areas, from the
+real-number model, and from the decimator's RTL and routed netlist. The
+quantizer core (string, comparators, level shifters, unit-cap array of
+integrator 1) is simulated from its extracted layout, capacitance only, and
+everything else from its schematic with estimated wire loads. The model takes
+every parameter from block simulations at the same corner, and its noise is an
+estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V
+105 C, and the peak SNDR row runs the ss devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone (SIGNOFF OPEN: every row that failed is in
-signoff/pending). The latch row is the same figure as the extracted row of
-`signoff run signoff/saunify_quantizer_core.toml` in that run, which gave
-SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells, the latch row
-and the planted layout fault). The figure is the worst over the corners the row
-names, and the margin is its distance to the limit.
+made by `.ci/run` on a clean clone of commit 20d8602, which gave SIGNOFF PASS.
+`signoff run signoff/saunify_quantizer_core.toml` in the same run gave SIGNOFF
+PASS too (DRC, LVS and extraction of the four drawn cells, the latch row and
+the planted layout fault). The figure is the worst over the corners the row
+names, and the margin is its distance to the limit. The datasheet has the same
+table with the corner of each figure.
 
-| row | bench | limit | result | margin | corners | view |
-|---|---|---|---|---|---|---|
-| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | extracted core |
-| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | extracted core |
-| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt | extracted core |
-| OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | tt, ss, ff | schematic |
-| OTA1 phase margin | ota1_ac | >= 60 deg | 83.0 deg | 23.0 deg | tt, ss, ff | schematic |
-| OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | tt, ss, ff | schematic |
-| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | 29.5 deg | tt, ss, ff | schematic |
-| bias start-up, fast and slow ramp | bias_startup | started | 1 | | tt, ss, ff | schematic |
-| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted |
-| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.20 mV | 1.80 mV | tt | extracted comparator |
-| analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | tt | extracted core |
-| VREF current (no limit) | modulator | | 5.37 uA | | tt | extracted core |
-| peak SNDR, SNDR with cap mismatch, model agreement, dynamic range | model | | not built | | | |
-| decimator bench, reset, flow and slack | decimator_* | | not built | | | |
+| row | bench | limit | result | margin | view |
+|---|---|---|---|---|---|
+| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 84.79 dB | 4.79 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 65.49 dB | 1.49 dB | model |
+| dynamic range at tt (stretch) | model | >= 86 dB | 88.27 dB | 2.27 dB | model |
+| model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.200 % FS | 0.100 % FS | model and extracted core |
+| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
+| mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
+| mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | extracted core |
+| OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | schematic |
+| OTA1 phase margin | ota1_ac | >= 60 deg | 83.0 deg | 23.0 deg | schematic |
+| OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | schematic |
+| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | 29.5 deg | schematic |
+| bias start-up, fast and slow ramp | bias_startup | started | 1 | | schematic |
+| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | extracted |
+| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.20 mV | 1.80 mV | extracted comparator |
+| analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | extracted core |
+| VREF current (no limit) | modulator | | 5.37 uA | | extracted core |
+| decimator bench failures | decimator_tb | 0 | 0 | | RTL |
+| decimator unknown outputs after reset | decimator_reset | 0 | 0 | | RTL |
+| decimator routed violations | decimator_flow | 0 | 0 | | routed |
+| decimator slack, slow corner | decimator_flow | >= 0 ns | 0.589 ns | 0.589 ns | routed |
+| decimator slack, fast corner | decimator_flow | >= 0 ns | 0.214 ns | 0.214 ns | routed |
 
 In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
 five mismatch samples read 0.067, 0.267, 0.067, 0.133 and 0.067 % FS. Two of the
 24 modulator runs (samples 2 and 4 at +half scale) started from a false
 operating point, AVDD at 2.30 V, and were run again on the Sparse solver by the
-bench. The planted circuit fault (the bias start-up kick on the wrong line) was
-caught by bias_startup.
+bench. The three planted faults of this configuration were caught: the bias
+start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
+sndr_peak (48 dB), and the wrong padding of the bubble correction by
+decimator_bench (216 failures).
 
 OTA1's offset sigma is 0.58 mV over 30 samples at tt (ota1_offset bench,
 `signoff sim signoff/saunify.toml ota1_offset --corner tt`, schematic, outside
@@ -104,10 +119,12 @@ CI, since no row uses it). The crossings of the ranges are in the document
 One of them, ff devices at 1.7 V and 105 C, misses the mean-code limit
 (1.0 % FS) and is open in signoff/pending.
 
-Noise has not been simulated in the loop: ngspice devices are silent in
-transient. OTA1's input-referred noise from 10 Hz to 1 kHz, from a .noise run
-outside CI, is 5.8 uV rms at tt and 5.9 uV at ss, 105 C (design note on OTA1
-flicker noise).
+Noise is not simulated in the transistor loop, since ngspice devices are silent
+in transient. In the model at ss devices, 1.7 V and 105 C the in-band noise at
+the input is 20.2 uV of kT/C, 13.7 uV of sampled OTA1 thermal noise, 4.7 uV of
+OTA1 flicker noise and 15.2 uV of quantization noise at the peak input, 29.1 uV
+in all (datasheet, section Noise budget, and the design note on the
+real-number model).
 
 ## Ports of saunify_modulator
 
@@ -120,10 +137,47 @@ flicker noise).
 | AVDD | supply | 1.7 to 1.9 V | analog supply |
 | AVSS | supply | 0 V | ground |
 
+## Decimator
+
+rtl/saunify_decimator.sv runs on the modulator clock and samples D[14:0] on
+the rising edge, since D changes only in the low phase, after the strobe. Each
+code passes a three-input majority that removes single bubbles, with a 1
+assumed below D0 and a 0 above D14. Its ones count (0 to 15) goes into a sinc3
+filter in CIC form that decimates by 64. The three integrators run at fs and
+the three combs at fs / 64, all 22 bits wide with wrap-around arithmetic,
+which is exact because 15 x 64^3 = 3,932,160 fits in 22 bits. A held code of
+15 gives 3,932,160 and mid-scale (7.5) gives 1,966,080.
+
+The release of rst_n is retimed by two flip-flops, and its assertion clears
+every register at once. After release, valid first rises 66 clocks later, then
+once every 64 clocks for one clock, and data holds its value between strobes.
+The first three outputs after reset are partial sums while the filter fills.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | modulator clock, 128 kHz, sampled on the rising edge |
+| rst_n | in | 1 | asynchronous reset, active low, release retimed inside |
+| therm | in | 15 | thermometer code D[14:0] from the level shifters |
+| data | out | 22 | sinc3 output, unsigned, 0 to 3,932,160, at fs / 64 = 2 kS/s |
+| valid | out | 1 | high for one clock when data takes a new value |
+
+The testbench drives the decimator from the real-number model, with seeded
+single-bit flips in 2 % of the codes so that the bubble correction is
+exercised, and compares every output with its own sinc3, written as a direct
+convolution with the 190-tap impulse response. The reset test releases and
+asserts reset at several offsets from the clock edge, with D unknown while
+reset is held, and counts any X or Z on data or valid after the first release.
+The flow script runs the stock OpenROAD-flow-scripts on sky130hd with the slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, then KLayout DRC,
+an antenna check, and OpenSTA with one library at a time on the routed netlist
+and its parasitics. It closes at 10 MHz against the 128 kHz product clock,
+with a 5 % derate early and late on cells and nets.
+
 ## Use
 
 The sign-off tool `signoff` is required, next to ngspice, xschem, Magic,
-Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a SIGNOFF PASS from
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a SIGNOFF PASS from
 `signoff run` is signed off. Rows not met yet are listed with their reason in
 `signoff/pending`.
 
@@ -140,17 +194,25 @@ Run the tests (this installs the Python requirements first):
 make test
 ```
 
-Other targets: `make crossings` runs each block's shortest bench at the
-crossings of the ranges (see "Crossings of the operating ranges"), and `make core-png` redraws the
-picture above.
+Other targets:
+
+| target | what it runs |
+|---|---|
+| `make model` | the model bench at tt, with its block runs |
+| `make decimator` | the decimator testbench and reset test in Icarus |
+| `make decimator-flow` | the decimator through the OpenROAD flow, in build/decimator/flow |
+| `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
+| `make core-png` | the picture of the drawn core |
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
-its wall time. On the 8-core machine it took 2,404 s. The modulator bench
-prints its CPU seconds for each corner and sample: 15,451 s in all in that run
-(258 core-minutes with the machine fully loaded, including the two reruns on
-Sparse), which is over the budget of the architecture and open in
-signoff/pending.
+its wall time and the CPU time of all its commands. On the 8-core machine the
+run of commit 20d8602 took 4,090 s and 417 core-minutes, against the
+architecture's budget of about 180. The modulator bench took 19,787 CPU seconds
+of it (330 core-minutes, its 24 runs side by side with everything else, two of
+them run again on Sparse), model_agreement 2,423 s, the model bench 881 s and
+the decimator flow 224 s. This is open in signoff/pending.
 
 ## Layout of the repository
 
@@ -158,8 +220,11 @@ signoff/pending.
 |---|---|
 | cells/ | leaf cells as xschem schematics, the integrators, quantizer and modulator as SPICE |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script of the core picture |
-| benches/ | ngspice decks, the modulator and OTA1 offset bench scripts, the crossing corners |
-| saunify/ | measurement code (mean code from the thermometer outputs, physical range of a run) |
+| model/ | real-number model of the modulator and its record bench (SystemVerilog, Icarus) |
+| rtl/ | the decimator (SystemVerilog) |
+| flow/ | the decimator's OpenROAD flow script, configuration and constraints |
+| benches/ | ngspice decks, the modulator, model, OTA1 offset and decimator bench scripts, the crossing corners |
+| saunify/ | measurement code (mean code, physical range of a run, spectrum and SNDR, block runs for the model) |
 | tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, crossings, design notes and the core picture |
+| doc/ | datasheet and its curve script, design review, crossings, design notes, pictures |

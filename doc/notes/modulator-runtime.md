@@ -98,6 +98,14 @@ In the `.ci/run` of the drawn core on the 8-core machine, the 24 runs of the
 modulator bench took 15,451 CPU seconds, about 640 s a run with all 24 side by
 side, against about 330 s for one run on a quiet machine. Two runs started
 from a false operating point and were run again on Sparse (2,350 s for their
-corner against 1,700 s). The whole CI took 2,404 s. The target of about 75
-core-minutes for the bench is missed by a factor of two to three, and stays
-open in the pending list.
+corner against 1,700 s). The whole CI took 2,404 s.
+
+With the model, model_agreement and the decimator flow added (`.ci/run` of
+commit 20d8602), signoff ran up to about 18 processes on the 8 cores. The
+modulator bench took 19,787 CPU seconds (1,950 to 2,750 s a corner, 3,146 and
+3,273 s for the two samples with a rerun), and the whole CI 4,090 s and
+417 core-minutes. The target of about 75 core-minutes for the bench, and of
+about 180 for all of CI, is missed by more than a factor of two, and stays
+open in the pending list. Options like vntol = 1e-5 and abstol = 1e-10 moved
+a 17-cycle run at tt by less than the spread between runs (59.6 and 66.0 s
+against 66.3 s), and a maximum step of T/16 saved 6 %.

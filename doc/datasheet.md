@@ -1,0 +1,155 @@
+# saunify datasheet
+
+saunify is a second-order switched-capacitor delta-sigma ADC for SKY130, made
+for an industrial pressure bridge. It samples at 128 kHz with an oversampling
+ratio of 64, which gives a 10 Hz to 1 kHz band and 22-bit samples at 2 kS/s. It
+runs from AVDD = 1.7 to 1.9 V and a 1.5 V reference over -40 to 105 C.
+
+The quantizer is also the feedback DAC. Fifteen comparator latches swing
+between VREF and ground, and each latch output drives the bottom plate of one
+unit capacitor in each integrator directly. The thresholds come from a
+res_xhigh_po string on VREF and are subtracted on each comparator's input
+capacitors. A sinc3 decimator in standard cells turns the thermometer code into
+samples.
+
+## Block diagram
+
+```
+ VINP, VINN --2.5k--> integrator 1 ---> integrator 2 ---> 15 comparators ---> level shifters ---> decimator ---> data[21:0], valid
+ (bridge)             OTA1, Cs1 =       OTA2, Cs2 =       threshold on        (VREF -> AVDD)     bubble fix,
+                      28.125 Cu,        35 Cu, Ci2 =      caps, latch on                         ones count,
+                      Ci1 = 70 Cu       14 Cu             VREF                                   sinc3 / 64
+                      ^                 ^                      |
+                      +-----------------+-- LP[14:0], LN[14:0] (0 or VREF), 15 Cu1 and 15 Cu2 a side
+ CLK --> clock generator      string on VREF --> taps T7..T21, VCM = T14      bias cell --> OTA1, OTA2
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VINP, VINN | in | 0.75 V +- 0.4 V | bridge input, +-0.8 V differential full scale |
+| CLK | in | 0 / AVDD | 128 kHz, 50 %, P1 while high |
+| VREF | supply | 1.5 V | latches, string and DAC levels |
+| AVDD, AVSS | supply | 1.7 to 1.9 V, 0 V | analog supply and ground |
+| D0 .. D14 | out | 0 / AVDD | thermometer, Di high when VINP - VINN is above (i - 7) x 107 mV |
+| VPWR, VGND | supply | 1.8 V, 0 V | decimator supply (sky130_fd_sc_hd cells) |
+| rst_n | in | 0 / VPWR | decimator reset, active low, release retimed inside |
+| data[21:0] | out | 0 / VPWR | sinc3 output, unsigned, 0 to 3,932,160 |
+| valid | out | 0 / VPWR | high for one clock when data takes a new value, 2 kS/s |
+
+The decimator runs on CLK and samples D[14:0] on its rising edge, since D
+changes only after the strobe in the low phase. Mid-scale input gives
+1,966,080 and one LSB of data is full scale / (15 x 2^18).
+
+## Electrical characteristics
+
+Every figure below comes from one `signoff run signoff/saunify.toml`, made by
+`.ci/run` on a clean clone of commit 20d8602 with an empty HOME (SIGNOFF PASS),
+and is named by the bench of that run. A row holds at every corner it names,
+and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
+(1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
+peak SNDR row runs the ss devices at 105 C. "Extracted core" means that the
+string, the comparators, the level shifters and the unit-cap array of
+integrator 1 come from their extracted layout and every other block from its
+schematic with estimated wire loads. Model figures take every parameter from
+block simulations at the same corner, and their noise is an estimate from
+.noise.
+
+| parameter | limit | figure | margin | corner | from | bench |
+|---|---|---|---|---|---|---|
+| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 84.79 dB at -1.5 dBFS | 4.79 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
+| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 65.49 dB | 1.49 dB | ss (tt 70.64, ff 70.59) | model, extracted core | model |
+| dynamic range (stretch) | >= 86 dB | 88.27 dB | 2.27 dB | tt | model, extracted core | model |
+| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.200 % FS | 0.100 % FS | ff (tt 0.133, ss 0.067) | model and transistors | model_agreement |
+| mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | transistors, extracted core | modulator |
+| mean code at 0 and +-half scale, every corner | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | transistors, extracted core | modulator |
+| mean code, 5 mismatch samples | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt, sample 2 | transistors, extracted core | modulator |
+| OTA1 DC gain | >= 60 dB | 74.16 dB | 14.16 dB | ff | schematic | ota1_ac |
+| OTA1 phase margin, switched load | >= 60 deg | 83.0 deg | 23.0 deg | ff | schematic | ota1_ac |
+| OTA2 DC gain | >= 60 dB | 68.88 dB | 8.88 dB | ss | schematic | ota2_ac |
+| OTA2 phase margin, switched load | >= 60 deg | 89.5 deg | 29.5 deg | ff | schematic | ota2_ac |
+| bias start-up, fast and slow supply ramp | started | 1 | | tt, ss, ff | schematic | bias_startup |
+| latch output to its rail in half a period | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted | latch_settle |
+| comparator offset sigma, 30 samples | <= 8 mV | 6.20 mV | 1.80 mV | tt | extracted comparator | comp_offset |
+| analog supply current | <= 50 uA | 29.0 uA | 21.0 uA | tt (ss 19.6, ff 43.7) | transistors, extracted core | modulator |
+| VREF current (no limit) | | 5.37 uA | | tt (ss 4.74, ff 6.23) | transistors, extracted core | modulator |
+| decimator bench failures, 381 outputs | 0 | 0 | | no corner | RTL in Icarus, driven by the model | decimator_tb |
+| decimator unknown outputs after reset | 0 | 0 | | no corner | RTL in Icarus | decimator_reset |
+| decimator routed violations | 0 | 0 | | slow and fast libraries | routed sky130hd | decimator_flow |
+| decimator worst slack, slow corner (ss, 1.60 V, -40 C) | >= 0 ns | 0.589 ns (removal) | 0.589 ns | 5 % derate | routed sky130hd | decimator_flow |
+| decimator worst slack, fast corner (ff, 1.95 V, -40 C) | >= 0 ns | 0.214 ns (hold) | 0.214 ns | 5 % derate | routed sky130hd | decimator_flow |
+
+The decimator closes at 10 MHz, so its setup slack is 77.4 ns at the slow
+corner and 79.1 ns at the fast one, and its worst slack is a hold or removal
+check. It is 192 um square at 30 % utilization, with 12,804 um^2 of cells.
+
+The planted faults of the same run were all caught: the bias start-up kick on
+the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (48 dB on the
+model), the wrong padding of the bubble correction by decimator_bench (216
+failures), and, in `signoff run signoff/saunify_quantizer_core.toml`, the
+shifted string tap by LVS.
+
+## Typical curves
+
+![model output spectrum](img/model_spectrum.png)
+
+![SNDR against input amplitude](img/sndr_sweep.png)
+
+![mean code against input](img/mean_code.png)
+
+![drawn quantizer core](img/quantizer_core.png)
+
+The spectrum and the SNDR sweep are from the model at ss devices, 1.7 V and
+105 C with the parameters of the model bench in the run above (`make curves`,
+doc/plot_curves.py). The spectrum is one record of 65,536 codes at the input of
+the peak, with a 7-term Blackman-Harris window, so a tone spreads over about
+eight bins. SNDR rises dB for dB up to about -10 dBFS, where quantization
+noise starts to add. At -1.5 dBFS integrator 1 reaches its swing limit at this
+corner (0.494 V a side, where OTA1 needs 2 mV of input), and above it the SNDR
+falls. The mean-code curve is the noiseless model at tt over 2,000 cycles a
+point, with the three transistor runs of the modulator bench at tt. The
+model's gain is 0.13 % low. Of that, 0.1 % is the extracted ratio of the 15 Cu1
+(37.5 fF each with their wiring) to Cs1 (1.054 pF), which sets full scale to
+0.4004 V a side.
+
+## Noise budget
+
+Measured by the model bench at ss devices, 1.7 V and 105 C, referred to the
+input, in band, differential. kT/C and OTA1 come from the block runs; the
+quantization noise is what remains in a noiseless model record at the peak
+input (-1.5 dBFS), where the clipping of integrator 1 begins to count.
+
+| source | rms | basis | budget in the architecture |
+|---|---|---|---|
+| kT/C of Cs1 and the 15 Cu1, both phases | 20.2 uV | capacitances of the drawn array at the corner | 22 uV |
+| OTA1 thermal, sampled and folded | 13.7 uV | .noise at the summing node over the closed-loop band, times (Cs1 + 15 Cu1)/Cs1 | 28 uV with 1/f |
+| OTA1 flicker, 10 Hz to 1 kHz | 4.7 uV | k/f fitted to the same .noise | |
+| quantization and distortion at -1.5 dBFS | 15.2 uV | noiseless model record | about 10 uV |
+| total | 29.1 uV | summed as power | 45 uV |
+
+With 29.1 uV against a signal of 475 mV rms, the SNR would be 84.3 dB, close to
+the 84.79 dB the sweep reads at that input.
+
+## Not covered
+
+- The modulator is simulated on transistors for 212 cycles a run, which is
+  enough for the mean code but not for a spectrum. SNDR and dynamic range
+  come from the real-number model only, whose parameters come from block
+  simulations at the same corner.
+- ngspice has no periodic noise analysis and its devices make no noise in a
+  transient. The model's noise is an estimate from .noise of OTA1 and from
+  kT/C of the switched capacitors. OTA2 and comparator noise, bridge noise,
+  clock jitter and slewing are not in the model (design note on the
+  real-number model).
+- Only the quantizer core is drawn. The OTAs, the bias cell, the clock
+  generator, the switches and the capacitors of integrator 2 are simulated
+  from their schematics with estimated wire loads, and the top level is not
+  assembled. The decimator is placed and routed on its own.
+- Mismatch is run at the typical corner with five fixed seeds on transistors,
+  and with 0.1 % sigma unit caps in the model. No Monte Carlo run over
+  process is made.
+- One crossing of the operating ranges misses the mean-code limit (ff devices
+  at 1.7 V and 105 C, document "Crossings of the operating ranges").
+- The CPU time of CI is over the budget of the architecture, see
+  signoff/pending.
