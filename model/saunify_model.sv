@@ -149,12 +149,12 @@ module saunify_model (
     return noise_on ? $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) * capacitance) : 0.0;
   endfunction
 
-  // finite gain: charge left on the summing node scales the state and the step
   // output stage out of range: the OTA's gain is gone, so the output stops there
   function real clip(input real value, input real limit);
     return value > limit ? limit : value < -limit ? -limit : value;
   endfunction
 
+  // finite gain: charge left on the summing node scales the state and the step
   function real hold_factor(input real ci, input real csum, input real gain);
     return (ci * (1.0 + 1.0 / gain)) / (ci * (1.0 + 1.0 / gain) + csum / gain);
   endfunction
