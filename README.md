@@ -72,7 +72,7 @@ estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V
 105 C, and the peak SNDR row runs the ss devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit 20d8602, which gave SIGNOFF PASS.
+made by `.ci/run` on a clean clone of commit bc52fb3, which gave SIGNOFF PASS.
 `signoff run signoff/saunify_quantizer_core.toml` in the same run gave SIGNOFF
 PASS too (DRC, LVS and extraction of the four drawn cells, the latch row and
 the planted layout fault). The figure is the worst over the corners the row
@@ -106,8 +106,8 @@ table with the corner of each figure.
 In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
 five mismatch samples read 0.067, 0.267, 0.067, 0.133 and 0.067 % FS. Two of the
 24 modulator runs (samples 2 and 4 at +half scale) started from a false
-operating point, AVDD at 2.30 V, and were run again on the Sparse solver by the
-bench. The three planted faults of this configuration were caught: the bias
+operating point, AVDD at 2.30 V. The bench stopped each at its first time
+point and ran it again on the Sparse solver. The three planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
 sndr_peak (48 dB), and the wrong padding of the bubble correction by
 decimator_bench (216 failures).
@@ -208,11 +208,11 @@ Other targets:
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
 its wall time and the CPU time of all its commands. On the 8-core machine the
-run of commit 20d8602 took 4,090 s and 417 core-minutes, against the
-architecture's budget of about 180. The modulator bench took 19,787 CPU seconds
-of it (330 core-minutes, its 24 runs side by side with everything else, two of
-them run again on Sparse), model_agreement 2,423 s, the model bench 881 s and
-the decimator flow 224 s. This is open in signoff/pending.
+run of commit bc52fb3 took 3,758 s and 379 core-minutes, against the
+architecture's budget of about 180. The modulator bench took 17,528 CPU seconds
+of it (292 core-minutes, its 24 runs side by side with everything else, two of
+them run again on Sparse), model_agreement 2,474 s, the model bench 893 s and
+the decimator flow 228 s. This is open in signoff/pending.
 
 ## Layout of the repository
 

@@ -45,7 +45,7 @@ changes only after the strobe in the low phase. Mid-scale input gives
 ## Electrical characteristics
 
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone of commit 20d8602 with an empty HOME (SIGNOFF PASS),
+`.ci/run` on a clean clone of commit bc52fb3 with an empty HOME (SIGNOFF PASS),
 and is named by the bench of that run. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the

@@ -104,7 +104,8 @@ With the model, model_agreement and the decimator flow added (`.ci/run` of
 commit 20d8602), signoff ran up to about 18 processes on the 8 cores. The
 modulator bench took 19,787 CPU seconds (1,950 to 2,750 s a corner, 3,146 and
 3,273 s for the two samples with a rerun), and the whole CI 4,090 s and
-417 core-minutes. The target of about 75 core-minutes for the bench, and of
+417 core-minutes. With the early stop (commit bc52fb3) the two samples took
+2,311 and 2,252 s, the bench 17,528 s, and CI 3,758 s and 379 core-minutes. The target of about 75 core-minutes for the bench, and of
 about 180 for all of CI, is missed by more than a factor of two, and stays
 open in the pending list. Options like vntol = 1e-5 and abstol = 1e-10 moved
 a 17-cycle run at tt by less than the spread between runs (59.6 and 66.0 s
