@@ -37,8 +37,10 @@ and the bench or run that now covers it. No requirement was relaxed.
      - major
      - Coefficients give integrator 1 about +-0.27 V a side at 0.8 of full
        scale.
-     - ota1_ac; integrator swing from the modulator bench (the model's swing
-       report is still open)
+     - ota1_ac; the model bench prints integrator 1's largest excursion at
+       the peak input and OTA1's swing limit from a DC sweep. Near full scale
+       the quantizer overloads and integrator 1 reaches 0.49 V a side, the
+       limit at ss, 105 C, at -1.5 dBFS, where the peak SNDR is read.
    * - 4
      - Fifteen unit caps fall from VREF to ground every cycle, 0.4 pC a side
        of fixed common-mode charge, pulling OTA1's virtual ground to about
@@ -53,7 +55,8 @@ and the bench or run that now covers it. No requirement was relaxed.
      - major
      - OTA1 is held to 18 uV at its own input and the folding factor is
        applied in the model.
-     - sndr_peak on the model at ss, 105 C (open)
+     - sndr_peak on the model at ss, 105 C (84.79 dB, 29.1 uV in band in
+       the noise budget of the model bench)
    * - 6
      - Cs1 = 28 Cu sets full scale to 0.8036 V, a 0.22 % FS error at half
        scale before any offset.

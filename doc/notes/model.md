@@ -67,6 +67,16 @@ inputs. The mismatch row draws every unit cap of both arrays with 0.1 % sigma,
 for seeds 1 to 20, at the input of the peak. One model record takes about
 3.5 s in Icarus.
 
+## Integrator swing
+The plan put integrator 1 at about 0.27 V a side at 0.8 of full scale, from
+2 a1 u. That holds while the quantizer is not overloaded. With a 16-level
+quantizer and NTF = (1 - z^-1)^2 the shaped error reaches four times half a
+step, 0.21 V, so above about -2.6 dBFS the loop overloads on the peaks of the
+sine, and the quantization error and integrator 1 grow with it. In the model
+bench at ss devices, 1.7 V and 105 C, integrator 1 reaches 0.494 V a side at
+-1.5 dBFS. That is OTA1's swing limit there, and the SNDR falls above that
+input. The peak SNDR row is read at -1.5 dBFS.
+
 ## Failures while building it
 - The first block decks ran without ngspice's HSPICE compatibility mode, which
   the xschem netlists need for their micron sizes. OTA1 read 36 dB of gain at
