@@ -213,7 +213,7 @@ architecture's budget of about 180. The modulator bench took 17,528 CPU seconds
 of it (292 core-minutes, its 24 runs side by side with everything else, two of
 them run again on Sparse), model_agreement 2,474 s, the model bench 893 s and
 the decimator flow 228 s. The run of commit 82baf36, which changed only
-documents, gave the same figures in 2,923 s and 316 core-minutes, 12,613 CPU
+documents, gave the same figures in 2,923 s and 316 core-minutes, 14,613 CPU
 seconds of it in the modulator bench. Both are over the budget, which is open
 in signoff/pending.
 
