@@ -146,6 +146,9 @@ the 84.79 dB the sweep reads at that input.
   generator, the switches and the capacitors of integrator 2 are simulated
   from their schematics with estimated wire loads, and the top level is not
   assembled. The decimator is placed and routed on its own.
+- The level shifters drive D[14:0] at AVDD (1.7 to 1.9 V), and the decimator's
+  cells run on VPWR. The interface between the two supplies is not simulated;
+  the decimator bench drives the RTL from the model's codes.
 - Mismatch is run at the typical corner with five fixed seeds on transistors,
   and with 0.1 % sigma unit caps in the model. No Monte Carlo run over
   process is made.
