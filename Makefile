@@ -5,10 +5,12 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/saunify_*.tcl))
+# drawn cells simulated from their merged extraction (extracted = in signoff/saunify.toml)
+MERGED := build/extracted_merged/saunify_comparator.spice
 
-.PHONY: all netlist layout clean
+.PHONY: all netlist layout extracted clean
 
-all: netlist layout
+all: netlist layout extracted
 
 netlist: $(NETLISTS)
 
@@ -28,10 +30,22 @@ build/layout/%.gds: layout/%.tcl
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no layout $@"; tail -20 $(dir $@)$*.log; exit 1; }
 
+extracted: $(MERGED)
+
+# Magic's extraction, matched and with the schematic's port order
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
+	signoff extract signoff/saunify_quantizer_core.toml $*
+
+# parallel fingers merged and shorted dummies dropped, for shorter transients
+build/extracted_merged/%.spice: build/extracted/%.spice layout/merge_extracted.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/merge_extracted.py $< $@
+
 clean:
 	rm -rf build
 
-CROSSING_CORNERS := ss ff_1v7 ss_rc_low ff_rc_high
+CROSSING_CORNERS := ss,ff_1v7,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
 
 .PHONY: test modulator model decimator decimator-flow curves crossings core-png
@@ -39,11 +53,11 @@ test:
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-modulator: netlist layout
+modulator: netlist layout extracted
 	signoff sim signoff/saunify.toml modulator --corner tt --samples 0
 
 # real-number model at the typical corner, with its block runs
-model: netlist layout
+model: netlist layout extracted
 	signoff sim signoff/saunify.toml model --corner tt --samples 0
 
 # decimator bench and reset test in Icarus
@@ -62,13 +76,13 @@ curves:
 		--transfer-run $(RUN)/model/tt --modulator-run $(RUN)/modulator/tt --transfer-corner "tt, 1.8 V, 27 C"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlist layout
+crossings: netlist layout extracted
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-		echo "== $$bench at $$corner"; \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 3 \
-			--out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
-	done; done
+	@for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench"; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	done
 
 # picture of the drawn core for the README
 core-png: layout

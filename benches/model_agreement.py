@@ -25,7 +25,7 @@ def modulator_bench():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=12)
+    parser.add_argument("--settle", type=int, default=24)
     parser.add_argument("--count", type=int, default=200)
     settings = parser.parse_args()
     env = os.environ
@@ -36,6 +36,7 @@ def main():
     modulator = modulator_bench()
     folders, rejected = modulator.run_levels(work / "transistors", {"pos": HALF_SCALE_V}, settings, env)
     _, transistor_codes, _ = modulator.level_codes(folders["pos"], vdd, settings)
+    print(f"settled_cycle = {modulator.settled_cycle(folders['pos'], settings)}")
 
     # model with the block figures of this corner, noiseless like the transient
     params, _ = blocks.simulate(work / "blocks", env)

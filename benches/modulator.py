@@ -11,11 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saunify import meancode, rangecheck  # noqa: E402
+from saunify import meancode, rangecheck, settling, slots  # noqa: E402
 
 PERIOD = 1 / 128e3
 STEPS_PER_PERIOD = 32
 SAMPLE_PHASE = 31 / 32
+# Every run starts from a supply ramp with no operating point (uic), as the
+# chip powers up: DC operating points of the whole loop were found with AVDD
+# at 2.30 V and with the bias cell off. The clock starts one period in, and
+# the range check from then on.
+RAMP = 4e-6
+CHECK_START = PERIOD
 LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
 # KLU once jumped to a false solution at a strobe edge (the string tap VCM at
 # 12.5 V, AVDD pulled to 2.35 V), with trapezoidal and with Gear integration.
@@ -25,6 +31,7 @@ LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
 OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3"
 RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
+PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
 ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -37,15 +44,15 @@ DECK = """* saunify modulator, mean code at {vin} V
 .include {netlist}
 {above}
 
-* supplies and reference through their source impedance
-VAVDD avdd_src 0 {{vdd}}
+* supplies and reference rise from 0 through their source impedance
+VAVDD avdd_src 0 pwl(0 0 {ramp} {{vdd}})
 RAVDD avdd_src avdd 2
-VVREF vref_src 0 {{vref}}
+VVREF vref_src 0 pwl(0 0 {ramp} {{vref}})
 RVREF vref_src vref 2
 CVREF vref 0 100n
 
-* bench clock, P1 first so the latches start in reset
-VCLK clk_src 0 pulse({{vdd}} 0 {half_m} 2n 2n {half_w} {period})
+* bench clock, low through the ramp, then P1 first from the second period
+VCLK clk_src 0 pulse(0 {{vdd}} {clock_delay} 2n 2n {half_w} {period})
 RCLK clk_src clk 1k
 
 * bridge, Thevenin equivalent excited from VREF, 2.5 kOhm a leg
@@ -68,9 +75,8 @@ FQREF 0 qref VVREF 1
 CQREF qref 0 1
 RQREF qref 0 1e15
 
-.ic {ic}
 {options}
-.tran {step} {stop}
+.tran {step} {stop} uic
 .control
 save {saves}
 {stops}
@@ -94,23 +100,13 @@ def deck(vin, settle, count, env, options=OPTIONS):
     cycles = settle + count
     bits = " ".join(f"d{bit}" for bit in range(15))
     above = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ABOVE_LEAVES)
-    initial = {f"xmod.{node}": 0.75 for node in ("o1p", "o1n", "o2p", "o2n")}
-    initial.update({f"xmod.{integrator}.{node}": 0.75
-                    for integrator in ("xint1", "xint2") for node in ("sp", "sn")})
-    initial.update({"qdd": 0.0, "qref": 0.0})
-    # The string tap is pinned, since the operating point once settled with VCM
-    # at 2.46 V and AVDD at 2.30 V. The bias start-up latch is set as at a
-    # supply ramp, since a DC operating point can also settle with the bias
-    # cell off and its kick released, which leaves OTA1 without a tail current.
-    initial["xmod.vcm"] = float(env["SIGNOFF_VREF"]) / 2
-    initial["xmod.xbias.s"] = float(env["SIGNOFF_VDD"])
-    # A run that leaves the physical range stops there, so that its rerun on
-    # Sparse starts at once; the range check after the run judges it as before.
+    # A run that leaves the physical range after the ramp stops there; the range
+    # check after the run judges it as before.
     ranges = rangecheck.physical_ranges(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]))
     stops = []
     for name, (low, high) in ranges.items():
-        stops.append(f"stop when {name} > {high:.4f}")
-        stops.append(f"stop when {name} < {low:.4f}")
+        stops.append(f"stop when time > {CHECK_START:.6e} when {name} > {high:.4f}")
+        stops.append(f"stop when time > {CHECK_START:.6e} when {name} < {low:.4f}")
     return DECK.format(
         vin=vin,
         stops="\n".join(stops),
@@ -118,12 +114,12 @@ def deck(vin, settle, count, env, options=OPTIONS):
         header=env["SIGNOFF_HEADER"],
         netlist=env["SIGNOFF_NETLIST"],
         above=above,
-        half_m=f"{period / 2 - 1e-9:.6e}",
+        ramp=f"{RAMP:.4e}",
+        clock_delay=f"{period - 1e-9:.6e}",
         half_w=f"{period / 2 - 2e-9:.6e}",
         period=f"{period:.6e}",
         bits=bits,
         loads="\n".join(f"CD{bit} d{bit} 0 5f" for bit in range(15)),
-        ic=" ".join(f"v({node})={value}" for node, value in initial.items()),
         step=f"{period / STEPS_PER_PERIOD:.6e}",
         stop=f"{(cycles + 1 / STEPS_PER_PERIOD) * period:.6e}",
         saves=" ".join(f"v({name})" for name in bits.split() + TRACED) + " v(qdd) v(qref)",
@@ -142,24 +138,28 @@ def figure(log, name):
 
 
 def simulate(work, levels, settings, env, options, suffix):
-    """Single-threaded ngspice runs of the levels side by side; their folders."""
-    runs = {}
+    """Single-threaded ngspice runs of the levels, each in a machine-wide slot; their folders."""
+    folders = {}
+    logs = []
+    jobs = []
     for name, vin in levels.items():
         folder = work / f"{name}{suffix}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "run.sp").write_text(deck(vin, settings.settle, settings.count, env, options))
         log = open(folder / "run.log", "w")
-        runs[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                    stdout=log, stderr=subprocess.STDOUT))
-    failed = []
-    for name, (folder, log, process) in runs.items():
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
+        logs.append(log)
+        folders[name] = folder
+        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": log, "stderr": subprocess.STDOUT}))
+    try:
+        results = slots.run_all(jobs)
+    finally:
+        for log in logs:
+            log.close()
+    failed = [name for name, result in zip(folders, results) if result != 0]
     if failed:
         sys.exit(f"ngspice failed at {', '.join(failed)}{suffix}")
-    return {name: folder for name, (folder, _, _) in runs.items()}
+    return folders
 
 
 def run_levels(work, levels, settings, env):
@@ -169,7 +169,7 @@ def run_levels(work, levels, settings, env):
     rejected = {}
     for name, folder in folders.items():
         try:
-            rangecheck.check(folder / "nodes.txt", ranges)
+            rangecheck.check(folder / "nodes.txt", ranges, CHECK_START)
         except meancode.MeasurementError as error:
             print(f"run {name} left the physical range, run again on Sparse: {error}", file=sys.stderr)
             rejected[name] = levels[name]
@@ -177,10 +177,19 @@ def run_levels(work, levels, settings, env):
         folders.update(simulate(work, rejected, settings, env, RERUN_OPTIONS, "_rerun"))
         for name in rejected:
             try:
-                rangecheck.check(folders[name] / "nodes.txt", ranges)
+                rangecheck.check(folders[name] / "nodes.txt", ranges, CHECK_START)
             except meancode.MeasurementError as error:
                 sys.exit(f"run {name} rejected on KLU and on Sparse: {error}")
     return folders, rejected
+
+
+def settled_cycle(folder, settings):
+    """Cycle from which the traced loop has settled after power-up; fails if counting starts before it."""
+    settled, what = settling.settled_cycle(rangecheck.read_traces(folder / "nodes.txt"), PAIRS, PERIOD,
+                                           SAMPLE_PHASE, settings.settle, settings.settle + settings.count)
+    if settled > settings.settle:
+        sys.exit(f"run {folder.name}: {what} settles at cycle {settled}, after counting starts at {settings.settle}")
+    return settled
 
 
 def level_codes(folder, vdd, settings):
@@ -194,7 +203,10 @@ def level_codes(folder, vdd, settings):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=12)
+    # OTA1's output common mode needs 14 to 16 cycles after power-up at tt, ss
+    # and ff, 19 at ss with low resistors and caps (design note on the
+    # modulator run time)
+    parser.add_argument("--settle", type=int, default=24)
     parser.add_argument("--count", type=int, default=200)
     settings = parser.parse_args()
     env = os.environ
@@ -214,7 +226,9 @@ def main():
         print(f"mean_code_{name} = {sum(code_list) / len(code_list):.5f}")
         print(f"mean_code_error_signed_pct_{name} = {errors[name]:.4f}")
         print(f"mean_code_error_pct_{name} = {abs(errors[name]):.4f}")
-        print(f"bubbles_{name} = {meancode.bubbles(rows, vdd)}")
+        print(f"settled_cycle_{name} = {settled_cycle(folders[name], settings)}")
+        counted = [row for row in rows if row[0] >= settings.settle * PERIOD]
+        print(f"bubbles_{name} = {meancode.bubbles(counted, vdd)}")
         supply.append(-(figure(log, "qdd_b") - figure(log, "qdd_a")) / duration)
         reference.append(-(figure(log, "qref_b") - figure(log, "qref_a")) / duration)
         points = figure(log, "Transient timepoints")

@@ -3,7 +3,8 @@ OTA1 loop gain in the integrating phase, loop broken at the virtual ground
 .param cu = 36.2
 * one MIM of n unit caps (typical area and perimeter terms, fF)
 .param s70 = '(-0.76 + sqrt(0.5776 + 8*70*cu))/4'
-.param s43 = '(-0.76 + sqrt(0.5776 + 8*43*cu))/4'
+.param s28 = '(-0.76 + sqrt(0.5776 + 8*28.125*cu))/4'
+.param s15 = '(-0.76 + sqrt(0.5776 + 8*15*cu))/4'
 .param s35 = '(-0.76 + sqrt(0.5776 + 8*35*cu))/4'
 .param sw50 = '(-0.76 + sqrt(0.5776 + 8*50))/4'
 
@@ -24,11 +25,18 @@ vp2b p2b 0 0
 
 xdut inp inn outp outn vcm p1 p1b p2 p2b ib avdd avss saunify_ota1
 
-* feedback network: Ci1 = 70 Cu, Cs1 + 15 Cu1 = 43 Cu, 50 fF wiring
+* feedback network: Ci1 = 70 Cu; Cs1 = 28.125 Cu and the 15 Cu1, each
+* through its NMOS summing-node switch; 50 fF wiring
 xcip outn xp sky130_fd_pr__cap_mim_m3_1 W={s70} L={s70} MF=1 m=1
 xcin outp xn sky130_fd_pr__cap_mim_m3_1 W={s70} L={s70} MF=1 m=1
-xcsp xp 0 sky130_fd_pr__cap_mim_m3_1 W={s43} L={s43} MF=1 m=1
-xcsn xn 0 sky130_fd_pr__cap_mim_m3_1 W={s43} L={s43} MF=1 m=1
+xssp xp tp p2 avss saunify_nswitch
+xssn xn tn p2 avss saunify_nswitch
+xsdp xp dp p2 avss saunify_nswitch
+xsdn xn dn p2 avss saunify_nswitch
+xcsp tp 0 sky130_fd_pr__cap_mim_m3_1 W={s28} L={s28} MF=1 m=1
+xcsn tn 0 sky130_fd_pr__cap_mim_m3_1 W={s28} L={s28} MF=1 m=1
+xcup dp 0 sky130_fd_pr__cap_mim_m3_1 W={s15} L={s15} MF=1 m=1
+xcun dn 0 sky130_fd_pr__cap_mim_m3_1 W={s15} L={s15} MF=1 m=1
 xcwp xp 0 sky130_fd_pr__cap_mim_m3_1 W={sw50} L={sw50} MF=1 m=1
 xcwn xn 0 sky130_fd_pr__cap_mim_m3_1 W={sw50} L={sw50} MF=1 m=1
 
@@ -44,9 +52,11 @@ vtn inn xn dc 0 ac 0
 itp 0 xp dc 0 ac 0
 itn 0 xn dc 0 ac 0
 
-* DC only: unity feedback sets the inputs; 1e15 Ohm is open above 1 mHz
-rdcp outn xp 1e15
-rdcn outp xn 1e15
+* DC only: unity feedback through 1e14 H sets the inputs and is open above
+* 10 mHz. A resistor large enough to be open there loses to the leakage of
+* the switch junctions on the inputs at 105 C.
+ldcp outn xp 1e14
+ldcn outp xn 1e14
 
 * DC only: the switched-capacitor CMFB has no DC path in .op, so a servo
 * holds the state it reaches when clocked, V(cmc) = V(vbn) + Vout,cm - V(vcm).

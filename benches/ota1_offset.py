@@ -8,10 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from saunify import slots  # noqa: E402
+
 PERIOD = 7.8125e-6
 CYCLES = 32
 SEEDS = range(1, 31)
-PARALLEL = 2
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -109,23 +113,21 @@ def figure(log, name):
 
 
 def run_all(env, work, runs):
-    pending = list(runs.items())
-    active = []
+    open_logs = {}
+    jobs = []
+    for name, seed in runs.items():
+        folder = work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(deck(env, seed))
+        open_logs[name] = open(folder / "run.log", "w")
+        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": open_logs[name],
+                                                   "stderr": subprocess.STDOUT}))
+    codes = slots.run_all(jobs)
     logs = {}
     failed = []
-    while pending or active:
-        while pending and len(active) < PARALLEL:
-            name, seed = pending.pop(0)
-            folder = work / name
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            (folder / "run.sp").write_text(deck(env, seed))
-            log = open(folder / "run.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            active.append((name, process, log))
-        name, process, log = active.pop(0)
-        if process.wait() != 0:
+    for (name, log), code in zip(open_logs.items(), codes):
+        if code != 0:
             failed.append(name)
         log.close()
         logs[name] = (work / name / "run.log").read_text()

@@ -13,8 +13,9 @@ XSINN VINN BN P1D P1DB AVDD AVSS saunify_tgate
 XSBOT BP BN P2D P2DB AVDD AVSS saunify_tgate
 XSCMP TP VCM P1 P1B AVDD AVSS saunify_tgate
 XSCMN TN VCM P1 P1B AVDD AVSS saunify_tgate
-XSSUMP TP SP P2 P2B AVDD AVSS saunify_tgate
-XSSUMN TN SN P2 P2B AVDD AVSS saunify_tgate
+* NMOS alone onto the summing node, gate low while the DAC plate is kicked
+XSSUMP TP SP P2 AVSS saunify_nswitch
+XSSUMN TN SN P2 AVSS saunify_nswitch
 
 * Cs1 (28.125 Cu) and the 15 Cu1 of each side, one common-centroid array
 XCAPS TP BP TN BN DP DN
@@ -22,11 +23,13 @@ XCAPS TP BP TN BN DP DN
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14
 + AVSS saunify_unitcaps
 
-* DAC top plates: VREF in P1 so the fixed 15-cap swing carries no common-mode charge
+* DAC top plates: VREF in P1 so the fixed 15-cap swing carries no common-mode charge.
+* The latch reset lifts the plate above AVDD at ff, 1.7 V, 105 C, so only an NMOS
+* (gate at 0 through P1) joins it to the summing node.
 XRSTP DP VREF P1B AVDD saunify_pswitch
 XRSTN DN VREF P1B AVDD saunify_pswitch
-XSDACP DP SP P2 P2B AVDD AVSS saunify_tgate
-XSDACN DN SN P2 P2B AVDD AVSS saunify_tgate
+XSDACP DP SP P2 AVSS saunify_nswitch
+XSDACN DN SN P2 AVSS saunify_nswitch
 
 * Ci1, 70 units a side as ten 7-unit plates, a1 = 0.4
 XCIP1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02 MF=1

@@ -13,8 +13,9 @@ XSINN VINN BN P1D P1DB AVDD AVSS saunify_tgate
 XSBOT BP BN P2I P2IB AVDD AVSS saunify_tgate
 XSCMP TP VCM P1 P1B AVDD AVSS saunify_tgate
 XSCMN TN VCM P1 P1B AVDD AVSS saunify_tgate
-XSSUMP TP SP P2I P2IB AVDD AVSS saunify_tgate
-XSSUMN TN SN P2I P2IB AVDD AVSS saunify_tgate
+* NMOS alone onto the summing node
+XSSUMP TP SP P2I AVSS saunify_nswitch
+XSSUMN TN SN P2I AVSS saunify_nswitch
 
 * Cs2, 35 units a side as five 7-unit plates, a2 = 2.5
 XCSP1 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02 MF=1
@@ -28,11 +29,12 @@ XCSN3 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02 MF=1
 XCSN4 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02 MF=1
 XCSN5 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02 MF=1
 
-* DAC top plates float from STB to P2I and fall at most to ground
+* DAC top plates float from STB to P2I and fall at most to ground, and the
+* latch reset lifts them above AVDD in P1, so the summing-node switch is an NMOS
 XRSTP DP VREF P1B AVDD saunify_pswitch
 XRSTN DN VREF P1B AVDD saunify_pswitch
-XSDACP DP SP P2I P2IB AVDD AVSS saunify_tgate
-XSDACN DN SN P2I P2IB AVDD AVSS saunify_tgate
+XSDACP DP SP P2I AVSS saunify_nswitch
+XSDACN DN SN P2I AVSS saunify_nswitch
 
 * Cu2, bottom plates driven by the latches
 XCUP0 DP LP0 sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1

@@ -121,9 +121,9 @@ rerun of sample 3 at zero input.
      - The modulator bench checks every run against the physical range of
        AVDD, VREF, VCM and the integrator outputs. A run outside it is made
        once more on the Sparse solver, and the bench fails with a message if
-       that one leaves the range too. Gear integration and VCM pinned in the
-       initial conditions make such runs rarer, but Gear alone did not stop
-       them (design note on the modulator run time).
+       that one leaves the range too. Gear integration makes such runs rarer
+       but did not stop them, and every run now starts from a supply ramp
+       (finding 23 and the design note on the modulator run time).
      - modulator bench in every run; tests of the range check; the traced
        rerun of sample 3 (design note on the modulator run time)
    * - 12
@@ -158,3 +158,108 @@ rerun of sample 3 at zero input.
        target of about 75 core-minutes is missed and open in the pending
        list.
      - cpu_seconds from the modulator bench; CI time printed by .ci/run
+
+Review of the closed corners, the drawn core, the model and the decimator
+--------------------------------------------------------------------------
+
+The landed design was read again from its netlists, layout scripts, model and
+benches, with a whole CI run on a clean clone, a traced rerun of the crossing
+at ff, 1.7 V, 105 C, a noiseless and ideal run of the model, a centroid table
+of the unit-cap array computed from its GDS, and a timing of the modulator
+deck alone and side by side. Rows marked open are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At ff, 1.7 V, 105 C and +half scale the latch resets early in P1 kick
+       the DAC top plate DN to 1.710 V, above AVDD. The PMOS half of the
+       transmission gate onto the summing node (gate at AVDD in P1) then
+       conducts a code-dependent -10.3 fC a cycle, 2.1 % of the DAC charge,
+       and the mean code reads +1.00 / -0.93 % FS.
+     - critical
+     - Every switch onto a summing node in both integrators is an NMOS alone
+       (saunify_nswitch), and the DAC top-plate reset PMOS is wider, so the
+       plate peaks at 1.58 V instead of 1.69 V (design note on the
+       summing-node switches).
+     - mean_code_low_supply; the crossings rerun; ota1_ac and ota2_ac with
+       the switches in the load
+   * - 17
+     - The kit's MIM mismatch, 2.8 % um / sqrt(area), is 0.69 % sigma for
+       the drawn unit, seven times the 0.1 % of the SNDR row. On the model
+       20 seeds read 52.5 dB worst and 60.9 dB median.
+     - major
+     - To come: the figure printed beside the row, and unit-cap errors
+       shaped by rotating the thresholds among the latches.
+     - open
+   * - 18
+     - The model updates and clips each side of an integrator alone, so a
+       0.18 mV difference of the DAC levels drifts integrator 1's common
+       mode by 0.2 V and clips it at -1.5 dBFS.
+     - major
+     - To come: the switched-capacitor CMFB in the model, clipping on the
+       differential output, OTA gain as a function of swing.
+     - open
+   * - 19
+     - model_agreement compares only the mean code at one DC input, so it
+       cannot see the coefficients, the noise transfer or the swings.
+     - major
+     - To come: cycle-by-cycle comparison of the integrator outputs and codes.
+     - open
+   * - 20
+     - The level shifter stacked on the comparator fails the kit's KLayout
+       DRC (nsdm.1) along the seam, and the row of 15 is not drawn.
+     - major
+     - To come: the quantizer drawn whole.
+     - open
+   * - 21
+     - Most of the noise budget's 15.2 uV of quantization noise is
+       distortion from the extracted Cu1 spread, which comes from units with
+       different neighbours.
+     - minor
+     - To come: two budget lines, and every unit with the same neighbours.
+     - open
+   * - 22
+     - The peak SNDR row runs at ss, 105 C, but ff at 105 C with low caps
+       reads 83.6 dB against 84.8 dB.
+     - minor
+     - To come: the datasheet quotes the worst process at 105 C.
+     - open
+   * - 23
+     - Two mismatch samples at +half scale start from a false DC operating
+       point (AVDD at 2.30 V), and OTA1's output common mode is still
+       settling while counting starts at cycle 12.
+     - major
+     - Every long transient starts from a supply ramp with no operating
+       point. Counting starts at cycle 20, after the traced common modes and
+       states have settled, which the bench checks in each run (design note
+       on the modulator run time).
+     - settled_cycle and reruns printed by the modulator and
+       model_agreement benches; tests of the settling measurement
+   * - 24
+     - CI took 258 to 379 core-minutes, and 24 ngspice runs side by side on
+       8 cores cost 56 % more CPU each than one alone.
+     - major
+     - Every ngspice run of the command benches takes one of as many
+       machine-wide slots as the machine has cores, no run is repeated after
+       the power-up start, and the comparator is simulated from its
+       extraction with parallel fingers merged and shorted dummies dropped.
+     - CPU seconds of each bench and of the whole CI, printed by .ci/run
+   * - 25
+     - The spectrum tests use white noise only, so a rectangular window
+       passes them while the ideal loop at -1 dBFS reads 79.8 dB instead of
+       about 101.5 dB.
+     - minor
+     - To come: a known-answer test with shaped noise.
+     - open
+   * - 26
+     - The xschem leaves are devices joined by net labels with no wires.
+     - minor
+     - To come: the leaves drawn with wires in their topology.
+     - open

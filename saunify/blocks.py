@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from saunify import slots
 from saunify.meancode import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,19 +164,20 @@ def comparator_deck(env):
 
 def run_decks(work, decks):
     """Single-threaded ngspice runs side by side; the log text of each."""
-    runs = {}
+    folders = {}
+    jobs = []
     for name, text in decks.items():
         folder = work / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "run.sp").write_text(text)
         log = open(folder / "run.log", "w")
-        runs[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                    stdout=log, stderr=subprocess.STDOUT))
+        folders[name] = (folder, log)
+        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": log, "stderr": subprocess.STDOUT}))
+    codes = slots.run_all(jobs)
     logs = {}
     failed = []
-    for name, (folder, log, process) in runs.items():
-        code = process.wait()
+    for (name, (folder, log)), code in zip(folders.items(), codes):
         log.close()
         text = (folder / "run.log").read_text()
         if code != 0 or re.search(r"^(Error|ERROR)|simulation interrupted", text, re.MULTILINE):

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from saunify import spectrum
+from saunify import slots, spectrum
 from saunify.meancode import FULL_SCALE_V, MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,8 @@ def run(image, out, parameters, cycles, amplitude_v=0.0, dc_v=0.0, seed=1, noise
         arguments.append(f"+params={parameters}")
     if mismatch is not None:
         arguments.append(f"+mismatch={mismatch:.9g}")
-    result = subprocess.run(arguments, capture_output=True, text=True)
+    with slots.slot():
+        result = subprocess.run(arguments, capture_output=True, text=True)
     printed = (result.stdout + result.stderr).upper()
     if result.returncode != 0 or "FATAL" in printed or "ERROR" in printed:
         raise MeasurementError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")

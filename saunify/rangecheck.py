@@ -48,14 +48,19 @@ def read_traces(path):
     return columns
 
 
-def excursions(columns, ranges):
-    """The farthest point outside its bounds of each node that leaves them, worst first."""
+def excursions(columns, ranges, start=0.0):
+    """The farthest point outside its bounds of each node that leaves them, worst first.
+
+    Points before start, the supply ramp, are not judged.
+    """
     found = []
     for name, (low, high) in ranges.items():
         if name not in columns:
             raise MeasurementError(f"{name} is not traced")
         worst = None
         for time, value in zip(columns["time"], columns[name]):
+            if time < start:
+                continue
             distance = max(low - value, value - high)
             if distance > 0 and (worst is None or distance > worst[0]):
                 worst = (distance, time, value)
@@ -65,9 +70,12 @@ def excursions(columns, ranges):
     return found
 
 
-def check(path, ranges):
-    """Fail when any traced node leaves its physical range, naming the worst one."""
-    found = excursions(read_traces(path), ranges)
+def check(path, ranges, start=0.0):
+    """Fail when any traced node leaves its physical range after start, naming the worst one."""
+    columns = read_traces(path)
+    if columns["time"][-1] <= start:
+        raise RangeError(f"{path}: the run ends at {columns['time'][-1] * 1e6:.3f} us, before the check starts")
+    found = excursions(columns, ranges, start)
     if found:
         _, name, time, value, low, high = found[0]
         others = f" ({len(found) - 1} more nodes out of range)" if len(found) > 1 else ""

@@ -107,3 +107,32 @@ def test_empty_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         rangecheck.check(tmp_path / "absent.txt", ranges())
+
+
+def ramp_trace(path):
+    """Supplies from 0 over the first cycle, then settled."""
+    path = trace(path)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    out = [lines[0]]
+    for line in lines[1:]:
+        values = [float(field) for field in line.split()]
+        scale = min(values[0] / PERIOD, 1.0)
+        out.append(" ".join(f"{value:.6e}" if name == "time" else f"{value * scale:.6e}"
+                            for name, value in zip(names, values)))
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def test_supply_ramp_before_start_passes(tmp_path):
+    rangecheck.check(ramp_trace(tmp_path / "nodes.txt"), ranges(), start=PERIOD)
+
+
+def test_supply_ramp_after_start_fails(tmp_path):
+    with pytest.raises(rangecheck.RangeError, match="v\\(avdd\\)"):
+        rangecheck.check(ramp_trace(tmp_path / "nodes.txt"), ranges(), start=PERIOD / 2)
+
+
+def test_run_ending_before_start_fails(tmp_path):
+    with pytest.raises(rangecheck.RangeError, match="before the check starts"):
+        rangecheck.check(trace(tmp_path / "nodes.txt", cycles=2), ranges(), start=5 * PERIOD)

@@ -1,0 +1,95 @@
+import fcntl
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from saunify import slots
+
+ROOT = Path(__file__).resolve().parent.parent
+# start and end time of one job, 0.3 s apart
+JOB = "import sys, time; s = time.time(); time.sleep(0.3); open(sys.argv[1], 'w').write(f'{s} {time.time()}')"
+
+
+@pytest.fixture
+def two_slots(tmp_path, monkeypatch):
+    monkeypatch.setenv("SAUNIFY_SLOTS", "2")
+    monkeypatch.setenv("SAUNIFY_SLOT_DIR", str(tmp_path / "slots"))
+    return tmp_path
+
+
+def free(folder, index):
+    """Whether slot index can be taken now, without waiting."""
+    handle = os.open(folder / f"slot{index}.lock", os.O_RDONLY | os.O_CREAT)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return True
+    except BlockingIOError:
+        return False
+    finally:
+        os.close(handle)
+
+
+def test_no_more_jobs_at_once_than_slots(two_slots):
+    times = [two_slots / f"job{index}.txt" for index in range(5)]
+    codes = slots.run_all([([sys.executable, "-c", JOB, str(path)], {}) for path in times])
+    assert codes == [0] * 5
+    spans = [tuple(map(float, path.read_text().split())) for path in times]
+    for start, _ in spans:
+        running = sum(1 for other_start, other_end in spans if other_start <= start < other_end)
+        assert running <= 2
+
+
+def test_exit_codes_in_order(two_slots):
+    jobs = [([sys.executable, "-c", f"raise SystemExit({code})"], {}) for code in (0, 3, 0, 1)]
+    assert slots.run_all(jobs) == [0, 3, 0, 1]
+    assert slots.run([sys.executable, "-c", "raise SystemExit(2)"]) == 2
+
+
+def test_output_and_folder_pass_through(two_slots):
+    log = two_slots / "run.log"
+    with open(log, "w") as handle:
+        code = slots.run([sys.executable, "-c", "import os; print(os.getcwd())"], cwd=two_slots, stdout=handle)
+    assert code == 0
+    assert log.read_text().strip() == str(two_slots)
+
+
+def test_exception_releases_the_slot(two_slots):
+    folder = two_slots / "slots"
+    with pytest.raises(RuntimeError):
+        with slots.slot() as index:
+            assert not free(folder, index)
+            raise RuntimeError("fault")
+    assert free(folder, index)
+
+
+def test_killed_holder_releases_the_slot(two_slots, monkeypatch):
+    monkeypatch.setenv("SAUNIFY_SLOTS", "1")
+    folder = two_slots / "slots"
+    holder = ("import time; from saunify import slots\n"
+              "with slots.slot():\n    print('held', flush=True)\n    time.sleep(30)\n")
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    process = subprocess.Popen([sys.executable, "-c", holder], env=env, stdout=subprocess.PIPE, text=True)
+    try:
+        assert process.stdout.readline().strip() == "held"
+        assert not free(folder, 0)
+    finally:
+        process.send_signal(signal.SIGKILL)
+        process.wait()
+        process.stdout.close()
+    assert free(folder, 0)
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5", ""])
+def test_bad_slot_count_fails(two_slots, monkeypatch, text):
+    monkeypatch.setenv("SAUNIFY_SLOTS", text)
+    with pytest.raises(ValueError):
+        slots.run([sys.executable, "-c", "pass"])
+
+
+def test_one_slot_a_core_by_default(monkeypatch):
+    monkeypatch.delenv("SAUNIFY_SLOTS", raising=False)
+    assert slots.count() == os.cpu_count()

@@ -217,6 +217,12 @@ documents, gave the same figures in 2,923 s and 316 core-minutes, 14,613 CPU
 seconds of it in the modulator bench. Both are over the budget, which is open
 in signoff/pending.
 
+Each ngspice run of the block, OTA1 offset and model benches, and each vvp run
+of the model, first takes one of a machine-wide pool of slots (saunify/slots.py,
+lock files in saunify-slots under the system's temporary folder), one a core or
+as many as SAUNIFY_SLOTS sets, so that no more of them simulate at once than the
+machine has cores, whatever the number of corners signoff starts side by side.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -227,7 +233,7 @@ in signoff/pending.
 | rtl/ | the decimator (SystemVerilog) |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks, the modulator, model, OTA1 offset and decimator bench scripts, the crossing corners |
-| saunify/ | measurement code (mean code, physical range of a run, spectrum and SNDR, block runs for the model) |
+| saunify/ | measurement code (mean code, physical range of a run, spectrum and SNDR, block runs for the model, the machine-wide simulator slots) |
 | tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its curve script, design review, crossings, design notes, pictures |

@@ -49,22 +49,23 @@ clock generator has no locked row. Its windows are those of the architecture
 ## Failures
 
 ### Mean code at ff, 1.7 V, 105 C
-The modulator reads 1.00 % FS at +half scale and -0.93 % FS at -half scale,
-0.07 % FS at zero. It is a gain error of the loop, and it appears only where
-fast devices, the hot end and the low supply meet. In runs of 100 counted
-cycles at +half scale outside CI (the modulator deck with the ff_1v7 netlists),
-the same corner gave 1.07 % FS, at 27 C 0.13 % FS and at 1.8 V 0.13 % FS.
-Fitting integrator 1's output step of each cycle to the input, the code and
-its own output shows a leak of 2.4 % a cycle at 1.7 V against 0.06 % at 1.8 V,
-with a hundred times the scatter. OTA1's DC gain over the output swing is the
-same at 1.7 V and 1.9 V (ff, 105 C, a DC sweep outside CI), so it is not the
-amplifier's gain. At 1.7 V, the PMOS switches whose source sits at VREF and
-whose gate sits at AVDD are off by only 0.2 V. The summing nodes leak upwards by
-23 mV during P1, against 7 mV at 1.9 V. The strength of those switches moves
-the error: the DAC top-plate reset switch at L = 0.5 gave 4.3 % FS, and the
-comparator's latch resets at L = 0.5 gave 0.40 % FS. High-threshold latch
-resets gave 0.80 % FS. The mechanism that turns this into a differential error
-is not found yet, so the case stays open in signoff/pending.
+Before the repair the modulator read 1.00 % FS at +half scale and -0.93 % FS
+at -half scale, 0.07 % FS at zero, a gain error of the loop that appeared only
+where fast devices, the hot end and the low supply meet. In runs of 100
+counted cycles at +half scale, the same corner gave 1.07 % FS, at 27 C
+0.13 % FS and at 1.8 V 0.13 % FS. A slower DAC top-plate reset switch
+(L = 0.5) made it 4.3 % FS, slower latch resets 0.40 % FS and high-threshold
+latch resets 0.80 % FS, and OTA1's gain over its swing was the same at 1.7 V
+and 1.9 V.
+
+The cause was found in a traced run. Early in P1 the latch resets kick the DAC
+top plate above AVDD, and the PMOS half of the transmission gate that joins
+that plate to the summing node, with its gate at AVDD in P1, conducts a charge
+that follows the code, 2.1 % of the DAC charge. Every switch onto a summing
+node is now an NMOS alone, and the reset PMOS is wider, so the plate stays
+near VREF (design note on the summing-node switches). The corner is now the
+locked row mean_code_low_supply, and the table above shows it after the
+repair.
 
 ### False solution at ss_rc_low
 The first run at ss_rc_low was rejected by the modulator bench's range check.
@@ -72,7 +73,8 @@ At the strobe of cycle 210 (1644.8 us) VCM jumped to 11.4 V and AVDD to 2.39 V
 at -half scale, the same false solution as in the design review (finding 11),
 here with Gear integration. The rerun on Sparse then started from a false
 operating point (AVDD at 2.26 V), so the bench failed. With VCM and the bias
-start-up latch set in the initial conditions, the same corner ran clean with no
-rerun and read 0.133 % FS (the figures in the table). That is not a fix of the
-jump itself, which depends on the time points, so the bench keeps its range
-check and its rerun on Sparse.
+start-up latch set in the initial conditions, the same corner then ran clean
+with no rerun and read 0.133 % FS. Every run now starts from a supply ramp
+with no operating point, so no false operating point is possible, but the jump
+itself depends on the time points, and the bench keeps its range check and its
+rerun on Sparse.

@@ -89,9 +89,57 @@ The drawn comparator added cost back. Its extracted netlist holds 39
 transistors where the schematic has 23, since the input and latch pairs and
 the wide switches are split for interdigitation and the pairs have dummies.
 On 17 cycles at tt it took 25.5 s and 9372 iterations, against 21.6 s and
-12,911 iterations for the schematic comparator. Dropping the dummies would save
-about a tenth of the load time, and was not done: the matching is worth more
-than the minutes.
+12,911 iterations for the schematic comparator. Dropping the dummies from the
+layout would save about a tenth of the load time, and was not done: the
+matching is worth more than the minutes.
+
+The layout keeps its fingers and dummies; only the simulated netlist drops
+them. `make extracted` runs layout/merge_extracted.py on Magic's netlist, which
+drops the six shorted dummies and gives each pair of fingers one instance with
+m = mult = 2 at the finger's width, 23 transistors and every wiring
+capacitor. A summed width with nf = 2 is not the same device: the kit's models
+bin and shift vth0 by w, and a 1/1 pfet_01v8 was up to 49 % off in
+current. signoff simulates it through `extracted` in signoff/saunify.toml. On
+27 cycles at tt (`--settle 12 --count 15`, five runs of each, alternated on a
+loaded machine) the bench took 132 to 184 CPU s (mean 158) with Magic's netlist
+and 104 to 113 s (mean 107) merged, with the same codes; latch_settle and the
+nominal comp_offset gave the same figures.
+
+## Start from power-up
+Two mismatch samples at +half scale started from a false DC operating point,
+AVDD at 2.30 V through its 2 Ohm, and were run again on Sparse. The whole loop
+has more than one DC solution, so the bench no longer asks for one. Every run
+starts with `uic` from all nodes at 0, with AVDD and VREF rising from 0 over
+4 us through their source impedance, the bench clock held low through the
+first period, and the bias cell starting by itself. The pinned VCM and bias
+start-up latch in the initial conditions are gone. The range check and the
+early stop start with the clock, one period in (`stop when time > T when ...`,
+which ngspice reads as both conditions at once).
+
+Traced at 0 and +-half scale at tt, ss and ff at 1.7 V (100 counted cycles),
+OTA1's output common mode rises to 1.71 V at tt, 1.44 V at ss and 1.59 V at
+ff before its CMFB takes hold, and is within 5 mV of its final value from
+cycle 14 at tt, 16 at ss and 15 to 16 at ff. OTA2's common mode settles by
+cycle 8 to 14. Both integrators' differential outputs are inside the band
+they cover while counted by then. Integrator 2 wanders between idle patterns
+at a DC input (at ff, 1.7 V and zero input it swung +-0.12 V from cycle 24 to
+34 and +-0.07 V afterwards), so its band is judged with 0.1 V of margin.
+
+Counting now starts at cycle 20 (it was 12). Each run prints the cycle from
+which its traced common modes and states have settled (settled_cycle_zero,
+_pos, _neg, saunify/settling.py), and the bench fails if that is after
+counting starts. The full tt run (`signoff sim signoff/saunify.toml modulator
+--corner tt --samples 0`) read settled cycles of 14 and reruns = 0.
+
+## Slots
+signoff starts every corner and sample of a command bench side by side, and
+each modulator run starts three ngspice runs, so CI had 24 or more runs on 8
+cores. Measured on the 20-cycle tt deck, one run alone took 36.2 CPU s, eight
+side by side 39.9 s each and 24 side by side 56.3 s each. Every ngspice run
+of the command benches, and every vvp run of the model, now takes one of as
+many machine-wide slots as the machine has cores (saunify/slots.py, lock
+files in the system's temporary folder), so no more of them simulate at once
+than there are cores.
 
 ## In CI
 In the `.ci/run` of the drawn core on the 8-core machine, the 24 runs of the
