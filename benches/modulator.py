@@ -25,11 +25,14 @@ CHECK_START = PERIOD
 LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
 # KLU once jumped to a false solution at a strobe edge (the string tap VCM at
 # 12.5 V, AVDD pulled to 2.35 V), with trapezoidal and with Gear integration.
-# A run that leaves the physical range is run once more on the Sparse solver,
-# which is 2.5 times slower. trtol and reltol are loose, which did not move the
-# mean code by more than one code in 200 cycles.
-OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3"
-RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3"
+# rshunt gives every node 1e12 Ohm to ground (under 1 pA, a few aC a cycle on a
+# summing node); two decks that jumped without it (VCM to 9.8 V at ss, -4.6 V
+# at ss with low resistors and caps) ran clean with it. A run that still
+# leaves the physical range is run once more on the Sparse solver, which is
+# 2.5 times slower. trtol and reltol are loose, which did not move the mean
+# code by more than one code in 200 cycles.
+OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3 rshunt=1e12"
+RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
 ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]

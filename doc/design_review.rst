@@ -121,9 +121,10 @@ rerun of sample 3 at zero input.
      - The modulator bench checks every run against the physical range of
        AVDD, VREF, VCM and the integrator outputs. A run outside it is made
        once more on the Sparse solver, and the bench fails with a message if
-       that one leaves the range too. Gear integration makes such runs rarer
-       but did not stop them, and every run now starts from a supply ramp
-       (finding 23 and the design note on the modulator run time).
+       that one leaves the range too. Gear integration made such runs rarer
+       but did not stop them. Every run now starts from a supply ramp
+       (finding 23), and 1e12 Ohm from every node to ground (rshunt) removed
+       the two jumps that were left (design note on the modulator run time).
      - modulator bench in every run; tests of the range check; the traced
        rerun of sample 3 (design note on the modulator run time)
    * - 12
@@ -237,7 +238,7 @@ deck alone and side by side. Rows marked open are not covered yet.
        settling while counting starts at cycle 12.
      - major
      - Every long transient starts from a supply ramp with no operating
-       point. Counting starts at cycle 20, after the traced common modes and
+       point. Counting starts at cycle 24, after the traced common modes and
        states have settled, which the bench checks in each run (design note
        on the modulator run time).
      - settled_cycle and reruns printed by the modulator and

@@ -204,6 +204,7 @@ Other targets:
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
 | `make core-png` | the picture of the drawn core |
+| `make extracted` | the comparator's extraction with its fingers merged and dummies dropped, which the benches simulate |
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
@@ -217,11 +218,12 @@ documents, gave the same figures in 2,923 s and 316 core-minutes, 14,613 CPU
 seconds of it in the modulator bench. Both are over the budget, which is open
 in signoff/pending.
 
-Each ngspice run of the block, OTA1 offset and model benches, and each vvp run
-of the model, first takes one of a machine-wide pool of slots (saunify/slots.py,
-lock files in saunify-slots under the system's temporary folder), one a core or
-as many as SAUNIFY_SLOTS sets, so that no more of them simulate at once than the
-machine has cores, whatever the number of corners signoff starts side by side.
+Each ngspice run of the command benches (modulator, model_agreement, the model's
+block runs, OTA1 offset) and each vvp run of the model first takes one of a
+machine-wide pool of slots (saunify/slots.py, lock files in saunify-slots under
+the system's temporary folder), one a core or as many as SAUNIFY_SLOTS sets, so
+that no more of them simulate at once than the machine has cores, whatever the
+number of corners signoff starts side by side.
 
 ## Layout of the repository
 

@@ -75,6 +75,8 @@ here with Gear integration. The rerun on Sparse then started from a false
 operating point (AVDD at 2.26 V), so the bench failed. With VCM and the bias
 start-up latch set in the initial conditions, the same corner then ran clean
 with no rerun and read 0.133 % FS. Every run now starts from a supply ramp
-with no operating point, so no false operating point is possible, but the jump
-itself depends on the time points, and the bench keeps its range check and its
-rerun on Sparse.
+with no operating point, so no false operating point is possible. After that
+change the same corner jumped once more, at -half scale 19 us into the run
+(VCM to -4.6 V), and the locked ss corner at +half scale at 707 us (VCM to
+9.8 V). The option rshunt = 1e12 removed both, and the bench keeps its range
+check and its rerun on Sparse (design note on the modulator run time).

@@ -125,11 +125,26 @@ they cover while counted by then. Integrator 2 wanders between idle patterns
 at a DC input (at ff, 1.7 V and zero input it swung +-0.12 V from cycle 24 to
 34 and +-0.07 V afterwards), so its band is judged with 0.1 V of margin.
 
-Counting now starts at cycle 20 (it was 12). Each run prints the cycle from
+Counting now starts at cycle 24 (it was 12). Each run prints the cycle from
 which its traced common modes and states have settled (settled_cycle_zero,
 _pos, _neg, saunify/settling.py), and the bench fails if that is after
-counting starts. The full tt run (`signoff sim signoff/saunify.toml modulator
---corner tt --samples 0`) read settled cycles of 14 and reruns = 0.
+counting starts. Only the cycles up to ten into the count are judged, since
+the loop can change idle pattern at any time: at ss and zero input OTA1's
+output common mode stepped by 8 mV for one cycle at cycle 108. At the
+crossings the settled cycles were 11 to 13 at ff with high resistors and caps
+and 19 at ss with low ones, so counting starts at 24.
+
+## False solutions after the power-up start
+With the power-up start two runs still jumped to a false solution on KLU,
+each at the same time point on every repeat: at ss and +half scale VCM went
+to 9.8 V at 707.3 us (cycle 90), and at ss with low resistors and caps and
+-half scale to -4.6 V at 19.0 us. The option rshunt = 1e12, which puts
+1e12 Ohm from every node to ground, removed both: the same decks ran clean
+(ss, +half scale, 94 cycles: 9925 points in 140 s, against 9557 points in
+127 s up to the jump). The current through it is under 1 pA, a few aC a
+cycle on a summing node against the 483 fC of the DAC. The bench keeps its
+range check and the rerun on Sparse for any jump it does not prevent, and
+prints reruns.
 
 ## Slots
 signoff starts every corner and sample of a command bench side by side, and
