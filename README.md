@@ -65,38 +65,42 @@ of 15, which is not assembled yet. The picture is made by
 Figures come from ngspice with kit devices and junction areas, from the
 real-number model, and from the decimator's RTL and routed netlist. The
 quantizer core (string, comparators, level shifters, unit-cap array of
-integrator 1) is simulated from its extracted layout, capacitance only, and
-everything else from its schematic with estimated wire loads. The model takes
-every parameter from block simulations at the same corner, and its noise is an
-estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V
-105 C, and the peak SNDR row runs the ss devices at 105 C.
+integrator 1) is simulated from its extracted layout, capacitance only, the
+comparator with its parallel fingers merged and its shorted dummies dropped,
+and everything else from its schematic with estimated wire loads. The model
+takes every parameter from block simulations at the same corner, and its noise
+is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
+1.9 V 105 C, ff is also run at 1.7 V, and the peak SNDR row runs the ss
+devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit bc52fb3, which gave SIGNOFF PASS.
-`signoff run signoff/saunify_quantizer_core.toml` in the same run gave SIGNOFF
-PASS too (DRC, LVS and extraction of the four drawn cells, the latch row and
-the planted layout fault). The figure is the worst over the corners the row
-names, and the margin is its distance to the limit. The datasheet has the same
-table with the corner of each figure.
+made by `.ci/run` on a clean clone of commit 744530b. It gave SIGNOFF OPEN,
+with only the production test-mode row open (not built yet, listed in
+signoff/pending). `signoff run signoff/saunify_quantizer_core.toml` in the
+same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
+the latch row and the planted layout fault). The figure is the worst over the
+corners the row names, and the margin is its distance to the limit. The
+datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 84.79 dB | 4.79 dB | model |
-| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 65.49 dB | 1.49 dB | model |
-| dynamic range at tt (stretch) | model | >= 86 dB | 88.27 dB | 2.27 dB | model |
-| model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.200 % FS | 0.100 % FS | model and extracted core |
+| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 84.76 dB | 4.76 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 65.40 dB | 1.40 dB | model |
+| dynamic range at tt (stretch) | model | >= 86 dB | 88.02 dB | 2.02 dB | model |
+| model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.133 % FS | 0.167 % FS | model and extracted core |
 | mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
+| mean code at 0, +-half scale, ff, 1.7 V, 105 C | modulator | <= 0.5 % FS | 0.133 % FS | 0.367 % FS | extracted core |
 | mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | extracted core |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | schematic |
-| OTA1 phase margin | ota1_ac | >= 60 deg | 83.0 deg | 23.0 deg | schematic |
+| OTA1 phase margin | ota1_ac | >= 60 deg | 83.1 deg | 23.1 deg | schematic |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | schematic |
-| OTA2 phase margin | ota2_ac | >= 60 deg | 89.5 deg | 29.5 deg | schematic |
+| OTA2 phase margin | ota2_ac | >= 60 deg | 89.7 deg | 29.7 deg | schematic |
 | bias start-up, fast and slow ramp | bias_startup | started | 1 | | schematic |
 | latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | extracted |
-| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.20 mV | 1.80 mV | extracted comparator |
+| comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.96 mV | 1.04 mV | extracted comparator |
 | analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | extracted core |
-| VREF current (no limit) | modulator | | 5.37 uA | | extracted core |
+| VREF current (no limit) | modulator | | 5.38 uA | | extracted core |
 | decimator bench failures | decimator_tb | 0 | 0 | | RTL |
 | decimator unknown outputs after reset | decimator_reset | 0 | 0 | | RTL |
 | decimator routed violations | decimator_flow | 0 | 0 | | routed |
@@ -104,25 +108,29 @@ table with the corner of each figure.
 | decimator slack, fast corner | decimator_flow | >= 0 ns | 0.214 ns | 0.214 ns | routed |
 
 In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
-five mismatch samples read 0.067, 0.267, 0.067, 0.133 and 0.067 % FS. Two of the
-24 modulator runs (samples 2 and 4 at +half scale) started from a false
-operating point, AVDD at 2.30 V. The bench stopped each at its first time
-point and ran it again on the Sparse solver. The three planted faults of this configuration were caught: the bias
+five mismatch samples read 0.133, 0.267, 0.133, 0.200 and 0.067 % FS. Every
+transistor run started from a supply ramp, and none of the 30 modulator and
+model_agreement runs was repeated (reruns = 0). The loop had settled by cycle
+13 to 16 in every run, and counting starts at cycle 24. The comparator offset
+moved from 6.20 to 6.96 mV with the merged extraction, whose mismatch draws are
+not the same as those of Magic's netlist (design note on the modulator run
+time). The three planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
 sndr_peak (48 dB), and the wrong padding of the bubble correction by
 decimator_bench (216 failures).
 
-OTA1's offset sigma is 0.58 mV over 30 samples at tt (ota1_offset bench,
-`signoff sim signoff/saunify.toml ota1_offset --corner tt`, schematic, outside
-CI, since no row uses it). The crossings of the ranges are in the document
-"Crossings of the operating ranges".
-One of them, ff devices at 1.7 V and 105 C, misses the mean-code limit
-(1.0 % FS) and is open in signoff/pending.
+Every switch onto a summing node is an NMOS alone, since the latch reset kicks
+the DAC top plate above AVDD at ff, 1.7 V and 105 C, where the PMOS of a
+transmission gate leaked a charge that followed the code (design note on the
+summing-node switches). OTA1's offset sigma is 0.58 mV over 30 samples at tt
+(ota1_offset bench, `signoff sim signoff/saunify.toml ota1_offset --corner
+tt`, schematic, outside CI, since no row uses it). The crossings of the ranges are in the document "Crossings of the
+operating ranges", and every block meets its rows there.
 
 Noise is not simulated in the transistor loop, since ngspice devices are silent
 in transient. In the model at ss devices, 1.7 V and 105 C the in-band noise at
-the input is 20.2 uV of kT/C, 13.7 uV of sampled OTA1 thermal noise, 4.7 uV of
-OTA1 flicker noise and 15.2 uV of quantization noise at the peak input, 29.1 uV
+the input is 20.2 uV of kT/C, 14.8 uV of sampled OTA1 thermal noise, 4.7 uV of
+OTA1 flicker noise and 15.3 uV of quantization noise at the peak input, 29.7 uV
 in all (datasheet, section Noise budget, and the design note on the
 real-number model).
 
@@ -209,14 +217,14 @@ Other targets:
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
 its wall time and the CPU time of all its commands. On the 8-core machine the
-run of commit bc52fb3 took 3,758 s and 379 core-minutes, against the
-architecture's budget of about 180. The modulator bench took 17,528 CPU seconds
-of it (292 core-minutes, its 24 runs side by side with everything else, two of
-them run again on Sparse), model_agreement 2,474 s, the model bench 893 s and
-the decimator flow 228 s. The run of commit 82baf36, which changed only
-documents, gave the same figures in 2,923 s and 316 core-minutes, 14,613 CPU
-seconds of it in the modulator bench. Both are over the budget, which is open
-in signoff/pending.
+run of commit 744530b took 2,208 s and 249 core-minutes (248 user, 1.3 system),
+against the architecture's budget of 180. The modulator bench took 11,754 CPU
+seconds of it (196 core-minutes for 27 runs of 224 cycles, 938 s for the three
+runs at tt and up to 1,635 s for a mismatch sample), model_agreement 1,085 s,
+the model bench 689 s and the decimator flow 222 s. The run of commit bc52fb3
+before this work took 3,758 s and 379 core-minutes. The budget is still
+missed, and the row stays open in signoff/pending with its three attempts
+(design note on the modulator run time).
 
 Each ngspice run of the command benches (modulator, model_agreement, the model's
 block runs, OTA1 offset) and each vvp run of the model first takes one of a

@@ -12,16 +12,18 @@ CI, where the ranges cross:
 | ff_rc_high | ff | 1.9 V | 105 C | high |
 
 The extra corners are in benches/crossings.toml, which includes
-signoff/saunify.toml, and `make crossings` runs every bench below at every
-corner, one `signoff sim` each:
+signoff/saunify.toml, and `make crossings` runs every bench below at all four
+corners, one `signoff sim` a bench:
 
 ```
 signoff sim benches/crossings.toml BENCH --corner ss,ff_1v7,ss_rc_low,ff_rc_high --samples 0
 ```
 
 The quantizer core (string, comparator, level shifter, unit-cap array) was
-simulated from its extracted layout and every other block from its schematic.
-VREF is 1.5 V throughout.
+simulated from its extracted layout, the comparator with its fingers merged,
+and every other block from its schematic. VREF is 1.5 V throughout. The
+results below are from after the repair of the summing-node switches (design
+note on the summing-node switches).
 
 ## Results
 
@@ -29,22 +31,27 @@ VREF is 1.5 V throughout.
 |---|---|---|---|---|---|---|---|
 | bias | bias_startup | started | 1 | 1 | 1 | 1 | 1 |
 | OTA1 | ota1_ac | DC gain, dB | 75.5 | 73.1 | 75.5 | 74.2 | >= 60 |
-| OTA1 | ota1_ac | phase margin, deg | 85.4 | 83.0 | 84.7 | 83.8 | >= 60 |
+| OTA1 | ota1_ac | phase margin, deg | 85.7 | 83.2 | 84.9 | 83.9 | >= 60 |
 | OTA2 | ota2_ac | DC gain, dB | 68.9 | 68.8 | 68.9 | 69.3 | >= 60 |
-| OTA2 | ota2_ac | phase margin, deg | 89.7 | 89.6 | 89.6 | 89.7 | >= 60 |
+| OTA2 | ota2_ac | phase margin, deg | 90.0 | 89.7 | 89.9 | 89.8 | >= 60 |
 | clock generator | clockgen | shortest non-overlap, ns | 53.3 | 31.9 | 42.4 | 30.2 | >= 20 |
 | clock generator | clockgen | STB after P2, ns | 49.8 | 40.9 | 41.1 | 43.3 | 30 to 60 |
 | clock generator | clockgen | P2I after STB, ns | 24.5 | 21.3 | 19.7 | 22.7 | about 20 |
 | comparator, string, level shifter | latch_settle | settling error, mV | 0.0011 | 0.075 | 0.0010 | 0.0054 | <= 1 |
-| switches, unit caps, whole loop | modulator | mean code error, % FS | 0.067 | 1.0 | 0.133 | 0.067 | <= 0.5 |
+| switches, unit caps, whole loop | modulator | mean code error, % FS | 0.067 | 0.133 | 0.067 | 0.067 | <= 0.5 |
+| whole loop | modulator | settled cycle after power-up | 16 | 16 | 19 | 12 | before 24 |
+| whole loop | modulator | runs repeated on Sparse | 0 | 0 | 0 | 1 | |
 | whole loop | modulator | AVDD current, uA | 19.6 | 42.6 | 26.8 | 31.9 | <= 50 at tt |
 
-The ss column of the modulator is the locked ss corner, from
-`signoff sim signoff/saunify.toml modulator --corner ff,ss --samples 0`. The
-ff_1v7 and ff_rc_high modulator runs were made before the bench set VCM and the
-bias start-up in its initial conditions, and were not repeated since. The
-clock generator has no locked row. Its windows are those of the architecture
-(section Timing) and of the design note on the clock generator timing.
+The OTA, bias, clock generator and latch rows come from `make crossings` after
+the repair. The ss and ff_1v7 columns of the modulator are the locked ss corner
+and the locked row at ff and 1.7 V (the same corner as ff_1v7), from the
+`.ci/run` of commit 744530b. The ss_rc_low and ff_rc_high columns are from
+`signoff sim benches/crossings.toml modulator --corner ss_rc_low,ff_rc_high
+--samples 0` on the same commit, which also ran ff_rc_high at 1.7 V (0.000 %
+FS, settled at cycle 13, no rerun). The clock generator has no locked row. Its
+windows are those of the architecture (section Timing) and of the design note
+on the clock generator timing.
 
 ## Failures
 
@@ -78,5 +85,7 @@ with no rerun and read 0.133 % FS. Every run now starts from a supply ramp
 with no operating point, so no false operating point is possible. After that
 change the same corner jumped once more, at -half scale 19 us into the run
 (VCM to -4.6 V), and the locked ss corner at +half scale at 707 us (VCM to
-9.8 V). The option rshunt = 1e12 removed both, and the bench keeps its range
-check and its rerun on Sparse (design note on the modulator run time).
+9.8 V). The option rshunt = 1e12 removed both, but at ff_rc_high, zero
+input, AVDD then jumped to 2.27 V at cycle 202, and that run was made again on
+Sparse (reruns = 1 in the table's run). The bench keeps its range check and
+its rerun on Sparse (design note on the modulator run time).

@@ -38,6 +38,16 @@ samples.
 | data[21:0] | out | 0 / VPWR | sinc3 output, unsigned, 0 to 3,932,160 |
 | valid | out | 0 / VPWR | high for one clock when data takes a new value, 2 kS/s |
 
+## Power-up
+
+The modulator needs no reset. With AVDD and VREF rising from 0 over 4 us and
+the clock starting one period later, the bias cell starts by itself and OTA1's
+output common mode settles within 5 mV by cycle 16 at tt, ss and ff, and by
+cycle 19 at ss with low resistors and capacitors (modulator bench traces,
+design note on the modulator run time). The decimator's first three outputs
+after reset span 192 cycles and are partial sums anyway, so discarding them
+also discards the start of the modulator.
+
 The decimator runs on CLK and samples D[14:0] on its rising edge, since D
 changes only after the strobe in the low phase. Mid-scale input gives
 1,966,080 and one LSB of data is full scale / (15 x 2^18).
@@ -45,35 +55,39 @@ changes only after the strobe in the low phase. Mid-scale input gives
 ## Electrical characteristics
 
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone of commit bc52fb3 with an empty HOME (SIGNOFF PASS),
+`.ci/run` on a clean clone of commit 744530b with an empty HOME (SIGNOFF OPEN,
+with only the production test-mode row open, which is not built yet),
 and is named by the bench of that run. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
 peak SNDR row runs the ss devices at 105 C. "Extracted core" means that the
 string, the comparators, the level shifters and the unit-cap array of
-integrator 1 come from their extracted layout and every other block from its
-schematic with estimated wire loads. Model figures take every parameter from
+integrator 1 come from their extracted layout (the comparator with its
+parallel fingers merged and its shorted dummies dropped) and every other block
+from its schematic with estimated wire loads. Every transistor run starts from
+a supply ramp, and none of the 30 in this run was repeated (reruns = 0). Model figures take every parameter from
 block simulations at the same corner, and their noise is an estimate from
 .noise.
 
 | parameter | limit | figure | margin | corner | from | bench |
 |---|---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 84.79 dB at -1.5 dBFS | 4.79 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
-| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 65.49 dB | 1.49 dB | ss (tt 70.64, ff 70.59) | model, extracted core | model |
-| dynamic range (stretch) | >= 86 dB | 88.27 dB | 2.27 dB | tt | model, extracted core | model |
-| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.200 % FS | 0.100 % FS | ff (tt 0.133, ss 0.067) | model and transistors | model_agreement |
+| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 84.76 dB at -1.5 dBFS | 4.76 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
+| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 65.40 dB | 1.40 dB | ss (tt 69.82, ff 71.04) | model, extracted core | model |
+| dynamic range (stretch) | >= 86 dB | 88.02 dB | 2.02 dB | tt | model, extracted core | model |
+| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.133 % FS | 0.167 % FS | ff (tt 0.067, ss 0.000) | model and transistors | model_agreement |
 | mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | transistors, extracted core | modulator |
 | mean code at 0 and +-half scale, every corner | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | transistors, extracted core | modulator |
+| mean code at 0 and +-half scale, ff devices, 1.7 V, 105 C | <= 0.5 % FS | 0.133 % FS | 0.367 % FS | ff at 1.7 V | transistors, extracted core | modulator |
 | mean code, 5 mismatch samples | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt, sample 2 | transistors, extracted core | modulator |
 | OTA1 DC gain | >= 60 dB | 74.16 dB | 14.16 dB | ff | schematic | ota1_ac |
-| OTA1 phase margin, switched load | >= 60 deg | 83.0 deg | 23.0 deg | ff | schematic | ota1_ac |
+| OTA1 phase margin, switched load | >= 60 deg | 83.1 deg | 23.1 deg | ff | schematic | ota1_ac |
 | OTA2 DC gain | >= 60 dB | 68.88 dB | 8.88 dB | ss | schematic | ota2_ac |
-| OTA2 phase margin, switched load | >= 60 deg | 89.5 deg | 29.5 deg | ff | schematic | ota2_ac |
+| OTA2 phase margin, switched load | >= 60 deg | 89.7 deg | 29.7 deg | ff | schematic | ota2_ac |
 | bias start-up, fast and slow supply ramp | started | 1 | | tt, ss, ff | schematic | bias_startup |
 | latch output to its rail in half a period | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted | latch_settle |
-| comparator offset sigma, 30 samples | <= 8 mV | 6.20 mV | 1.80 mV | tt | extracted comparator | comp_offset |
+| comparator offset sigma, 30 samples | <= 8 mV | 6.96 mV | 1.04 mV | tt | extracted comparator | comp_offset |
 | analog supply current | <= 50 uA | 29.0 uA | 21.0 uA | tt (ss 19.6, ff 43.7) | transistors, extracted core | modulator |
-| VREF current (no limit) | | 5.37 uA | | tt (ss 4.74, ff 6.23) | transistors, extracted core | modulator |
+| VREF current (no limit) | | 5.38 uA | | tt (ss 4.74, ff 6.25) | transistors, extracted core | modulator |
 | decimator bench failures, 381 outputs | 0 | 0 | | no corner | RTL in Icarus, driven by the model | decimator_tb |
 | decimator unknown outputs after reset | 0 | 0 | | no corner | RTL in Icarus | decimator_reset |
 | decimator routed violations | 0 | 0 | | slow and fast libraries | routed sky130hd | decimator_flow |
@@ -123,17 +137,18 @@ input (-1.5 dBFS), where the clipping of integrator 1 begins to count.
 | source | rms | basis | budget in the architecture |
 |---|---|---|---|
 | kT/C of Cs1 and the 15 Cu1, both phases | 20.2 uV | capacitances of the drawn array at the corner | 22 uV |
-| OTA1 thermal, sampled and folded | 13.7 uV | .noise at the summing node over the closed-loop band, times (Cs1 + 15 Cu1)/Cs1 | 28 uV with 1/f |
+| OTA1 thermal, sampled and folded | 14.8 uV | .noise at the summing node over the closed-loop band, times (Cs1 + 15 Cu1)/Cs1 | 28 uV with 1/f |
 | OTA1 flicker, 10 Hz to 1 kHz | 4.7 uV | k/f fitted to the same .noise | |
-| quantization and distortion at -1.5 dBFS | 15.2 uV | noiseless model record | about 10 uV |
-| total | 29.1 uV | summed as power | 45 uV |
+| quantization and distortion at -1.5 dBFS | 15.3 uV | noiseless model record | about 10 uV |
+| total | 29.7 uV | summed as power | 45 uV |
 
-With 29.1 uV against a signal of 475 mV rms, the SNR would be 84.3 dB, close to
-the 84.79 dB the sweep reads at that input.
+With 29.7 uV against a signal of 475 mV rms, the SNR would be 84.1 dB, close to
+the 84.76 dB the sweep reads at that input.
 
 ## Not covered
 
-- The modulator is simulated on transistors for 212 cycles a run, which is
+- The modulator is simulated on transistors for 224 cycles a run (24 after
+  the supply ramp, then 200 counted), which is
   enough for the mean code but not for a spectrum. SNDR and dynamic range
   come from the real-number model only, whose parameters come from block
   simulations at the same corner.
@@ -152,7 +167,5 @@ the 84.79 dB the sweep reads at that input.
 - Mismatch is run at the typical corner with five fixed seeds on transistors,
   and with 0.1 % sigma unit caps in the model. No Monte Carlo run over
   process is made.
-- One crossing of the operating ranges misses the mean-code limit (ff devices
-  at 1.7 V and 105 C, document "Crossings of the operating ranges").
 - The CPU time of CI is over the budget of the architecture, see
   signoff/pending.

@@ -144,7 +144,9 @@ to 9.8 V at 707.3 us (cycle 90), and at ss with low resistors and caps and
 127 s up to the jump). The current through it is under 1 pA, a few aC a
 cycle on a summing node against the 483 fC of the DAC. The bench keeps its
 range check and the rerun on Sparse for any jump it does not prevent, and
-prints reruns.
+prints reruns. It did not prevent all: at the crossing of ff devices with high
+resistors and caps (1.9 V, 105 C), zero input, AVDD jumped to 2.27 V at
+1582.3 us (cycle 202) with rshunt in place, and the rerun on Sparse was clean.
 
 ## Slots
 signoff starts every corner and sample of a command bench side by side, and
@@ -168,8 +170,34 @@ commit 20d8602), signoff ran up to about 18 processes on the 8 cores. The
 modulator bench took 19,787 CPU seconds (1,950 to 2,750 s a corner, 3,146 and
 3,273 s for the two samples with a rerun), and the whole CI 4,090 s and
 417 core-minutes. With the early stop (commit bc52fb3) the two samples took
-2,311 and 2,252 s, the bench 17,528 s, and CI 3,758 s and 379 core-minutes. The target of about 75 core-minutes for the bench, and of
-about 180 for all of CI, is missed by more than a factor of two, and stays
+2,311 and 2,252 s, the bench 17,528 s, and CI 3,758 s and 379 core-minutes. The target of about 75 core-minutes for the
+bench, and of about 180 for all of CI, is missed by more than a factor of two, and stays
 open in the pending list. Options like vntol = 1e-5 and abstol = 1e-10 moved
 a 17-cycle run at tt by less than the spread between runs (59.6 and 66.0 s
 against 66.3 s), and a maximum step of T/16 saved 6 %.
+
+In the `.ci/run` of commit 744530b on a clean clone (8 cores, empty HOME),
+with the slots, the merged comparator, the power-up start and the locked row
+at ff and 1.7 V (27 runs of 224 cycles instead of 24 of 212), the modulator
+bench took 11,754 CPU seconds: 938 s for the three runs at tt, 952 s at ff,
+1,014 s at ff and 1.7 V, 1,327 s at ss and 1,373 to 1,635 s for the mismatch
+samples, which ran while the model, the flow and the deck benches shared the
+machine. No run was repeated. The whole CI took 2,208 s and 249 core-minutes.
+
+## Attempts at the CI budget
+The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
+2-core machine finishes inside 90 minutes.
+
+| attempt | change | CI core-minutes | modulator CPU s |
+|---|---|---|---|
+| 1 | level shifters without output inverters, trtol 40 and reltol 2e-3, Gear (section Device count, Tolerances) | not printed then (drawn core, 2,404 s wall) | 15,451 |
+| 2 | early stop of a run that leaves the physical range; vntol, abstol and T/16 tried and not kept | 379 (bc52fb3, with the model and flow added) | 17,528 |
+| 3 | machine-wide slots, power-up start with no reruns, merged comparator extraction | 249 (744530b, with three more runs) | 11,754 |
+
+The third attempt cut CI by a third, but it still misses the budget by about
+70 core-minutes, of which the modulator's 27 runs are 196. The row cpu-ci
+stays open in the pending list with this figure. On a 2-core machine the runs
+would not share the cores with as much else, but a wall time of about two
+hours cannot be ruled out. What is left to try is the cost of a time point
+itself: the 18 res_xhigh_po devices of the string, whose body resistance is
+a behavioural expression, and the clock generator's device count.

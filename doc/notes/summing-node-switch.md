@@ -61,8 +61,10 @@ change, since latch_settle already holds the DAC top plates on an ideal
 In a run of 100 counted cycles at ff, 1.7 V, 105 C with only the NMOS switches
 changed, the mean code was off by -0.133 % FS at zero, -0.133 % FS at +half
 scale and 0.000 % FS at -half scale (modulator deck with 12 settling cycles, before the power-up
-start). The locked row mean_code_low_supply now holds this corner in CI, and
-the crossings document has every block's result after the repair.
+start). The locked row mean_code_low_supply now holds this corner in CI: in
+the `.ci/run` of commit 744530b it read 0.133 % FS (-0.067, -0.133 and
++0.067 % FS at zero, +half and -half scale over 200 cycles). The crossings
+document has every block's result after the repair.
 
 The summing nodes sit at 0.65 to 0.67 V in P2 at ss and at ff, 1.7 V after the
 repair. The transmission gate gave 0.67 V at ss too, and 0.73 to 0.76 V at
