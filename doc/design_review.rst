@@ -251,7 +251,10 @@ deck alone and side by side. Rows marked open are not covered yet.
        machine-wide slots as the machine has cores, no run is repeated after
        the power-up start, and the comparator is simulated from its
        extraction with parallel fingers merged and shorted dummies dropped.
-     - CPU seconds of each bench and of the whole CI, printed by .ci/run
+       CI fell from 379 to 249 core-minutes, still over the 180 of the
+       budget, which stays open in the pending list.
+     - cpu_seconds printed by each command bench; wall and CPU time
+       printed by .ci/run
    * - 25
      - The spectrum tests use white noise only, so a rectangular window
        passes them while the ideal loop at -1 dBFS reads 79.8 dB instead of
