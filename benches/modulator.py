@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -36,12 +35,6 @@ RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
 ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
 DECK = """* saunify modulator, mean code at {vin} V
 .include {header}
 .include {netlist}
@@ -142,24 +135,10 @@ def figure(log, name):
 
 def simulate(work, levels, settings, env, options, suffix):
     """Single-threaded ngspice runs of the levels, each in a machine-wide slot; their folders."""
-    folders = {}
-    logs = []
-    jobs = []
-    for name, vin in levels.items():
-        folder = work / f"{name}{suffix}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.sp").write_text(deck(vin, settings.settle, settings.count, env, options))
-        log = open(folder / "run.log", "w")
-        logs.append(log)
-        folders[name] = folder
-        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": log, "stderr": subprocess.STDOUT}))
-    try:
-        results = slots.run_all(jobs)
-    finally:
-        for log in logs:
-            log.close()
-    failed = [name for name, result in zip(folders, results) if result != 0]
+    folders = {name: work / f"{name}{suffix}" for name in levels}
+    codes = slots.run_ngspice({folders[name]: deck(vin, settings.settle, settings.count, env, options)
+                               for name, vin in levels.items()})
+    failed = [name for name, folder in folders.items() if codes[folder] != 0]
     if failed:
         sys.exit(f"ngspice failed at {', '.join(failed)}{suffix}")
     return folders

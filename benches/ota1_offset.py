@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,12 +15,6 @@ from saunify import slots  # noqa: E402
 PERIOD = 7.8125e-6
 CYCLES = 32
 SEEDS = range(1, 31)
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
 DECK = """* saunify OTA1 input offset, unity-gain loop with the CMFB clocked
 {seed}
 .include {header}
@@ -113,27 +106,11 @@ def figure(log, name):
 
 
 def run_all(env, work, runs):
-    open_logs = {}
-    jobs = []
-    for name, seed in runs.items():
-        folder = work / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.sp").write_text(deck(env, seed))
-        open_logs[name] = open(folder / "run.log", "w")
-        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": open_logs[name],
-                                                   "stderr": subprocess.STDOUT}))
-    codes = slots.run_all(jobs)
-    logs = {}
-    failed = []
-    for (name, log), code in zip(open_logs.items(), codes):
-        if code != 0:
-            failed.append(name)
-        log.close()
-        logs[name] = (work / name / "run.log").read_text()
+    codes = slots.run_ngspice({work / name: deck(env, seed) for name, seed in runs.items()})
+    failed = [name for name in runs if codes[work / name] != 0]
     if failed:
         sys.exit(f"ngspice failed in {', '.join(failed)}")
-    return logs
+    return {name: (work / name / "run.log").read_text() for name in runs}
 
 
 def offset(name, log):

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from saunify import slots
@@ -19,7 +18,6 @@ WHITE_FLOOR_HZ = (20e3, 200e3)
 AC_HZ = 100e3
 SWING_INPUT_V = 2e-3
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -164,23 +162,12 @@ def comparator_deck(env):
 
 def run_decks(work, decks):
     """Single-threaded ngspice runs side by side; the log text of each."""
-    folders = {}
-    jobs = []
-    for name, text in decks.items():
-        folder = work / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.sp").write_text(text)
-        log = open(folder / "run.log", "w")
-        folders[name] = (folder, log)
-        jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": log, "stderr": subprocess.STDOUT}))
-    codes = slots.run_all(jobs)
+    codes = slots.run_ngspice({work / name: text for name, text in decks.items()})
     logs = {}
     failed = []
-    for (name, (folder, log)), code in zip(folders.items(), codes):
-        log.close()
-        text = (folder / "run.log").read_text()
-        if code != 0 or re.search(r"^(Error|ERROR)|simulation interrupted", text, re.MULTILINE):
+    for name in decks:
+        text = (work / name / "run.log").read_text()
+        if codes[work / name] != 0 or re.search(r"^(Error|ERROR)|simulation interrupted", text, re.MULTILINE):
             failed.append(name)
         logs[name] = text
     if failed:

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 POLL_S = 0.05
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 def count():
@@ -68,3 +69,20 @@ def run_all(jobs):
     with ThreadPoolExecutor(max_workers=min(len(jobs), count())) as pool:
         futures = [pool.submit(run, args, **kwargs) for args, kwargs in jobs]
         return [future.result() for future in futures]
+
+
+def run_ngspice(decks):
+    """Each {folder: deck text} as run.sp with its run.log, single-threaded ngspice in slots; exit codes."""
+    logs = []
+    jobs = []
+    try:
+        for folder, text in decks.items():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            (folder / "run.sp").write_text(text)
+            logs.append(open(folder / "run.log", "w"))
+            jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": logs[-1], "stderr": subprocess.STDOUT}))
+        return dict(zip(decks, run_all(jobs)))
+    finally:
+        for log in logs:
+            log.close()

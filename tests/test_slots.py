@@ -93,3 +93,14 @@ def test_bad_slot_count_fails(two_slots, monkeypatch, text):
 def test_one_slot_a_core_by_default(monkeypatch):
     monkeypatch.delenv("SAUNIFY_SLOTS", raising=False)
     assert slots.count() == os.cpu_count()
+
+
+def test_ngspice_decks_run_in_their_folders(two_slots):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
+    folders = [two_slots / "first", two_slots / "second"]
+    codes = slots.run_ngspice({folder: deck for folder in folders})
+    assert codes == {folder: 0 for folder in folders}
+    for folder in folders:
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+        assert (folder / "run.sp").read_text() == deck
+        assert "vb = 0.75" in (folder / "run.log").read_text()
