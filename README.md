@@ -222,7 +222,10 @@ against the architecture's budget of 180. The modulator bench took 11,754 CPU
 seconds of it (196 core-minutes for 27 runs of 224 cycles, 938 s for the three
 runs at tt and up to 1,635 s for a mismatch sample), model_agreement 1,085 s,
 the model bench 689 s and the decimator flow 222 s. The run of commit bc52fb3
-before this work took 3,758 s and 379 core-minutes. The budget is still
+before this work took 3,758 s and 379 core-minutes. The run of commit
+2cb72ef, which only moved the benches' ngspice start-up into one function,
+gave the same table with no rerun in 2,274 s and 271 core-minutes (modulator
+12,193 s), so the figure moves by about a tenth between runs. The budget is still
 missed, and the row stays open in signoff/pending with its three attempts
 (design note on the modulator run time).
 

@@ -183,6 +183,8 @@ bench took 11,754 CPU seconds: 938 s for the three runs at tt, 952 s at ff,
 1,014 s at ff and 1.7 V, 1,327 s at ss and 1,373 to 1,635 s for the mismatch
 samples, which ran while the model, the flow and the deck benches shared the
 machine. No run was repeated. The whole CI took 2,208 s and 249 core-minutes.
+The run of commit 2cb72ef gave the same figures in 2,274 s and 271
+core-minutes, with 12,193 s in the modulator bench.
 
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
