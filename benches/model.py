@@ -1,8 +1,10 @@
 """Model bench: block simulations at the corner, then SNDR sweeps of the real-number model."""
 
+import argparse
 import math
 import os
 import resource
+import statistics
 import sys
 import time
 from pathlib import Path
@@ -10,45 +12,159 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saunify import blocks, loopmodel, spectrum  # noqa: E402
-from saunify.meancode import MeasurementError  # noqa: E402
+from saunify import blocks, loopmodel, rotation, spectrum  # noqa: E402
+from saunify.meancode import FULL_SCALE_V, MeasurementError  # noqa: E402
 
 BAND_HZ = (10.0, 1000.0)
-AMPLITUDES_DBFS = [-70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2.5, -2, -1.5, -1, -0.5]
+AMPLITUDES_DBFS = [-70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2.5, -2, -1.5, -1, -0.5, -0.25, 0]
+# swings printed from here up
+SWING_FROM_DBFS = -3
 MISMATCH_SIGMA = 1e-3
 MISMATCH_SEEDS = range(1, 21)
 NOISE_SEED = 1
+# DC sweep for the tones of rotation: even steps, and denser near full scale,
+# where the block hardly moves and its pattern repeats slowly
+DC_SWEEP = sorted(set([round(step / 16, 4) for step in range(-16, 17)] + [-0.99, -0.97, 0.97, 0.99]))
+DC_RECORD = 16384
+DC_SEED = 1
+
+
+def label(amplitude):
+    return str(amplitude).replace("-", "minus").replace(".", "p")
+
+
+def median(values):
+    return statistics.median(values)
+
+
+def equal_units(params):
+    """The same parameters with every unit cap of an array at that array's mean."""
+    equal = dict(params)
+    for array in ("cu1p", "cu1n", "cu2p", "cu2n"):
+        keys = [f"{array}_{bit}" for bit in range(blocks.LEVELS)]
+        mean = sum(params[key] for key in keys) / len(keys)
+        for key in keys:
+            equal[key] = mean
+    # both sides alike too, so that only quantization is left
+    for first, second in (("cu1p", "cu1n"), ("cu2p", "cu2n")):
+        mean = (equal[f"{first}_0"] + equal[f"{second}_0"]) / 2
+        for bit in range(blocks.LEVELS):
+            equal[f"{first}_{bit}"] = equal[f"{second}_{bit}"] = mean
+    return equal
+
+
+def mismatch_seeds(image, folder, parameter_file, amplitude, sigma, offset_sigmas, rotate=False, name="mismatch"):
+    results = []
+    for seed in MISMATCH_SEEDS:
+        result = loopmodel.tone(image, folder / f"{name}_{seed}.txt", parameter_file, amplitude, seed=seed,
+                                mismatch=sigma, offset_sigmas=offset_sigmas, rotate=rotate)
+        results.append(result.sndr_db)
+        print(f"sndr_{name}_db_seed_{seed} = {result.sndr_db:.2f}")
+    return results
+
+
+def dc_tones(image, folder, parameter_file, sigma, rotate):
+    """Largest in-band line over the DC sweep, one seed of unit-cap mismatch; the worst point."""
+    worst = None
+    name = "rotation" if rotate else "plain"
+    for fraction in DC_SWEEP:
+        out = folder / f"dc_{name}_{label(fraction)}.txt"
+        loopmodel.run(image, out, parameter_file, loopmodel.SETTLE + DC_RECORD, dc_v=fraction * FULL_SCALE_V,
+                      seed=DC_SEED, mismatch=sigma, rotate=rotate)
+        codes = spectrum.read_record(out, count=DC_RECORD, skip=loopmodel.SETTLE)
+        line = spectrum.largest_tone(codes, loopmodel.FS)
+        if worst is None or line.power_dbfs > worst[1].power_dbfs:
+            worst = (fraction, line)
+    return worst
+
+
+def kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input):
+    """Unit caps at the kit's own mismatch, with and without rotation of the thresholds."""
+    sigma, width, length = blocks.kit_unit_sigma(env)
+    print(f"kit_unit_w_um = {width:.3f}")
+    print(f"kit_unit_l_um = {length:.3f}")
+    print(f"kit_unit_sigma_pct = {100 * sigma:.3f}")
+    # unshaped errors at the 0.1 % of the row would need this side
+    print(f"kit_unit_side_for_row_um = {blocks.kit_mim_coefficient(env['PDK_ROOT']) / MISMATCH_SIGMA:.1f}")
+
+    plain = mismatch_seeds(image, folder, parameter_file, peak_input, sigma, offset_sigmas, name="kit")
+    print(f"sndr_kit_mismatch_worst_db = {min(plain):.2f}")
+    print(f"sndr_kit_mismatch_median_db = {median(plain):.2f}")
+    rotated = mismatch_seeds(image, folder, parameter_file, peak_input, sigma, offset_sigmas, rotate=True,
+                             name="kit_rotation")
+    print(f"sndr_kit_rotation_worst_db = {min(rotated):.2f}")
+    print(f"sndr_kit_rotation_median_db = {median(rotated):.2f}")
+
+    # what the decimator's bubble correction does to the rotated blocks
+    patterns = folder / "rotation_patterns.txt"
+    record = folder / "rotation_record.txt"
+    result = loopmodel.tone(image, record, parameter_file, peak_input, seed=1, mismatch=sigma,
+                            offset_sigmas=offset_sigmas, rotate=True, patterns=patterns)
+    bits = rotation.read_patterns(patterns)[loopmodel.SETTLE:]
+    effect = rotation.bubble_effect(bits)
+    corrected = rotation.corrected_ones(bits)
+    amplitude = FULL_SCALE_V * 10 ** (peak_input / 20)
+    fixed = spectrum.measure(corrected, loopmodel.FS, loopmodel.SIGNAL_HZ, input_amplitude_v=amplitude,
+                             start=loopmodel.SETTLE)
+    print(f"rotation_bubble_altered_pct = {100 * effect.changed_fraction:.2f}")
+    print(f"rotation_bubble_mean_shift_codes = {effect.mean_shift_codes:.4f}")
+    print(f"rotation_bubble_largest_shift_codes = {effect.largest_shift_codes}")
+    print(f"rotation_sndr_plain_count_db = {result.sndr_db:.2f}")
+    print(f"rotation_sndr_bubble_corrected_db = {fixed.sndr_db:.2f}")
+
+    for rotate in (False, True):
+        name = "rotation" if rotate else "plain"
+        fraction, line = dc_tones(image, folder, parameter_file, sigma, rotate)
+        print(f"dc_tone_{name}_dbfs = {line.power_dbfs:.2f}")
+        print(f"dc_tone_{name}_above_floor_db = {line.power_dbfs - line.floor_dbfs:.2f}")
+        print(f"dc_tone_{name}_hz = {line.frequency_hz:.1f}")
+        print(f"dc_tone_{name}_input_fs = {fraction:.4f}")
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    # Offset sigmas drawn in the mismatch seeds: the comparator's from comp_offset
+    # (30 samples, extracted comparator) and OTA1's from ota1_offset (30 samples).
+    parser.add_argument("--comparator-offset-sigma-mv", type=float, required=True)
+    parser.add_argument("--ota1-offset-sigma-mv", type=float, required=True)
+    settings = parser.parse_args()
+    offset_sigmas = (1e-3 * settings.comparator_offset_sigma_mv, 1e-3 * settings.ota1_offset_sigma_mv)
     env = os.environ
     work = Path(env["SIGNOFF_DIR"])
+    folder = work / "model"
     started = time.time()
     params, extras = blocks.simulate(work / "blocks", env)
     parameter_file = work / "model_parameters.txt"
     blocks.write_parameters(parameter_file, params)
-    for key in ("ota1_gain", "ota2_gain", "latch_high", "latch_low", "vsum", "ota1_white_rms", "ota1_flicker_k"):
+    for key in ("ota1_gain", "ota2_gain", "latch_high", "latch_low", "vsum", "ota1_white_rms", "ota1_flicker_k",
+                "cm_hold1", "cm_hold2"):
         print(f"param_{key} = {params[key]:.6g}")
     print(f"ota1_band_noise_uv = {extras['ota1_band_noise_uv']:.3f}")
 
-    image = loopmodel.compile_model(work / "model")
+    image = loopmodel.compile_model(folder)
 
     # amplitude sweep, nominal capacitors
     points = []
+    tones = {}
     for amplitude in AMPLITUDES_DBFS:
-        result = loopmodel.tone(image, work / "model" / f"sweep_{amplitude}.txt", parameter_file, amplitude,
+        print(f"model record at {amplitude} dBFS", file=sys.stderr)
+        result = loopmodel.tone(image, folder / f"sweep_{amplitude}.txt", parameter_file, amplitude,
                                 seed=NOISE_SEED)
         points.append((amplitude, result.sndr_db))
-        print(f"sndr_db_at_{str(amplitude).replace('-', 'minus').replace('.', 'p')}_dbfs = {result.sndr_db:.2f}")
+        tones[amplitude] = result
+        print(f"sndr_db_at_{label(amplitude)}_dbfs = {result.sndr_db:.2f}")
+        if amplitude >= SWING_FROM_DBFS:
+            for number in (1, 2):
+                print(f"swing{number}_v_at_{label(amplitude)}_dbfs = {result.swings[f'swing{number}_v']:.4f}")
     peak_input, peak_sndr = max(points, key=lambda point: point[1])
+    peak = tones[peak_input]
+    for number in (1, 2):
+        print(f"swing{number}_at_peak_v = {peak.swings[f'swing{number}_v']:.4f}")
+        print(f"swing{number}_diff_at_peak_v = {peak.swings[f'swing{number}_diff_v']:.4f}")
 
-    # unit caps scattered, at the peak input
-    mismatch = []
-    for seed in MISMATCH_SEEDS:
-        result = loopmodel.tone(image, work / "model" / f"mismatch_{seed}.txt", parameter_file, peak_input,
-                                seed=seed, mismatch=MISMATCH_SIGMA)
-        mismatch.append(result.sndr_db)
-        print(f"sndr_cap_mismatch_db_seed_{seed} = {result.sndr_db:.2f}")
+    # unit caps, comparator and OTA1 offsets scattered, at the peak input
+    print("model mismatch seeds", file=sys.stderr)
+    mismatch = mismatch_seeds(image, folder, parameter_file, peak_input, MISMATCH_SIGMA, offset_sigmas)
 
     # noise budget at the input, in band, from the block figures
     kelvin = params["temperature"] + 273.15
@@ -58,18 +174,30 @@ def main():
     ktc = math.sqrt(4 * blocks.BOLTZMANN * kelvin * csum / cs1 ** 2 * fraction)
     white = csum / cs1 * params["ota1_white_rms"] * math.sqrt(fraction)
     flicker = csum / cs1 * math.sqrt(params["ota1_flicker_k"] * math.log(BAND_HZ[1] / BAND_HZ[0]))
-    quiet = loopmodel.tone(image, work / "model" / "noiseless.txt", parameter_file, peak_input, noise=False)
-    signal_rms = loopmodel.FULL_SCALE_V * 10 ** (peak_input / 20) / math.sqrt(2)
-    quantization = signal_rms / 10 ** (quiet.sndr_db / 20)
+    signal_rms = FULL_SCALE_V * 10 ** (peak_input / 20) / math.sqrt(2)
+    quiet = loopmodel.tone(image, folder / "noiseless.txt", parameter_file, peak_input, noise=False)
+    equal_file = work / "model_parameters_equal_units.txt"
+    blocks.write_parameters(equal_file, equal_units(params))
+    quiet_equal = loopmodel.tone(image, folder / "noiseless_equal_units.txt", equal_file, peak_input, noise=False)
+    quantization = signal_rms / 10 ** (quiet_equal.sndr_db / 20)
+    noiseless = signal_rms / 10 ** (quiet.sndr_db / 20)
+    array = math.sqrt(max(noiseless ** 2 - quantization ** 2, 0.0))
+    print(f"sndr_noiseless_db = {quiet.sndr_db:.2f}")
+    print(f"sndr_noiseless_equal_units_db = {quiet_equal.sndr_db:.2f}")
     print(f"noise_ktc_uv = {1e6 * ktc:.2f}")
     print(f"noise_ota1_white_uv = {1e6 * white:.2f}")
     print(f"noise_ota1_flicker_uv = {1e6 * flicker:.2f}")
     print(f"noise_quantization_uv = {1e6 * quantization:.2f}")
-    print(f"noise_total_uv = {1e6 * math.sqrt(ktc ** 2 + white ** 2 + flicker ** 2 + quantization ** 2):.2f}")
-    print(f"swing1_v = {quiet.swing1_v:.4f}")
-    print(f"swing2_v = {quiet.swing2_v:.4f}")
-    print(f"swing_limit1_v = {params['swing1']:.4f}")
-    print(f"swing_limit2_v = {params['swing2']:.4f}")
+    print(f"noise_array_distortion_uv = {1e6 * array:.2f}")
+    total = math.sqrt(ktc ** 2 + white ** 2 + flicker ** 2 + quantization ** 2 + array ** 2)
+    print(f"noise_total_uv = {1e6 * total:.2f}")
+    print(f"swing_limit1_v = {extras['swing_limit1_v']:.4f}")
+    print(f"swing_limit2_v = {extras['swing_limit2_v']:.4f}")
+
+    # kit mismatch and rotation, at nominal parameters only
+    if env.get("SIGNOFF_CORNER") == "tt" and float(env["SIGNOFF_TEMP"]) == 27:
+        print("model kit-mismatch and rotation study", file=sys.stderr)
+        kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("note: sndr_peak_db, dr_db and sndr_cap_mismatch_db come from the real-number model; "
@@ -77,6 +205,7 @@ def main():
     print(f"peak_input_dbfs = {peak_input}")
     print(f"sndr_peak_db = {peak_sndr:.2f}")
     print(f"sndr_cap_mismatch_db = {min(mismatch):.2f}")
+    print(f"sndr_cap_mismatch_median_db = {median(mismatch):.2f}")
     # a loop that does not rise dB for dB at small inputs has no dynamic range to
     # quote; dr_db is then left out, and its row fails as not measured
     try:

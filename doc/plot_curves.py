@@ -33,9 +33,10 @@ def figures(log_path):
 def sweep_points(values):
     points = []
     for name, sndr in values.items():
-        found = re.fullmatch(r"sndr_db_at_minus([0-9p]+)_dbfs", name)
+        found = re.fullmatch(r"sndr_db_at_(minus)?([0-9p]+)_dbfs", name)
         if found:
-            points.append((-float(found.group(1).replace("p", ".")), sndr))
+            amplitude = float(found.group(2).replace("p", "."))
+            points.append((-amplitude if found.group(1) else amplitude, sndr))
     if not points:
         raise MeasurementError("no sweep points in the model log")
     return sorted(points)

@@ -17,6 +17,7 @@ FLICKER_FIT_HZ = (10.0, 100.0)
 WHITE_FLOOR_HZ = (20e3, 200e3)
 AC_HZ = 100e3
 SWING_INPUT_V = 2e-3
+GAIN_POINTS = 129
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -61,6 +62,39 @@ def integrator_caps():
     return groups
 
 
+def subcircuit_lines(netlist, cell):
+    """Lines of one .subckt in a netlist file, continuation lines joined."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            return lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    raise MeasurementError(f"no subcircuit {cell} in {netlist}")
+
+
+def cmfb_caps(env):
+    """One sense cap (output to CMC) and one refresh cap (AP to BP) of each OTA's CMFB."""
+    groups = {}
+    pattern = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
+    for number, cell in ((1, "saunify_ota1"), (2, "saunify_ota2")):
+        names = {("OUTP", "CMC"): f"cmfb_sense{number}", ("AP", "BP"): f"cmfb_refresh{number}"}
+        for line in subcircuit_lines(env["SIGNOFF_NETLIST"], cell):
+            found = pattern.match(line)
+            key = names.get((found.group(1).upper(), found.group(2).upper())) if found else None
+            if key:
+                groups.setdefault(key, []).append(found.group(3))
+        missing = sorted(set(names.values()) - set(groups))
+        if missing:
+            raise MeasurementError(f"no CMFB capacitors found for {', '.join(missing)} in {cell}")
+    return groups
+
+
 def caps_deck(env):
     lines = ["* each capacitor group between a driven node and a grounded meter"]
     meters = {}
@@ -84,6 +118,14 @@ def caps_deck(env):
         for port in ports:
             nodes.append(f"a_{key}" if port == source else f"b_{key}" if port == sink else "0")
         lines.append(f"xarr_{key} {' '.join(nodes)} 0 saunify_unitcaps")
+        lines.append(f"va_{key} a_{key} 0 dc 0 ac 1")
+        lines.append(f"vb_{key} b_{key} 0 dc 0")
+        meters[key] = f"vb_{key}"
+
+    # CMFB sense and refresh caps of each OTA, as netlisted
+    for key, sizes in cmfb_caps(env).items():
+        for number, size in enumerate(sizes):
+            lines.append(f"x{key}_{number} a_{key} b_{key} {MIM} {size}")
         lines.append(f"va_{key} a_{key} 0 dc 0 ac 1")
         lines.append(f"vb_{key} b_{key} 0 dc 0")
         meters[key] = f"vb_{key}"
@@ -257,6 +299,30 @@ def output_swing(path):
     return min(limits)
 
 
+def gain_curve(path, points=GAIN_POINTS):
+    """Differential input error against differential output, offset removed, rising in output.
+
+    The sweep is thinned to at most `points` points; past the end of the rising part the
+    OTA gives no more output, which the model takes as its swing limit.
+    """
+    rows = sorted(read_columns(path, 3), key=lambda row: row[1])
+    curve = []
+    for _, out, error in rows:
+        if not curve or out > curve[-1][0]:
+            curve.append((out, error))
+    if curve[0][0] >= 0 or curve[-1][0] <= 0:
+        raise MeasurementError(f"{path}: the sweep does not cross zero output")
+    for (out_a, error_a), (out_b, error_b) in zip(curve, curve[1:]):
+        if out_a <= 0 < out_b or out_a < 0 <= out_b:
+            offset = error_a + (error_b - error_a) * (0 - out_a) / (out_b - out_a)
+            break
+    stride = math.ceil(len(curve) / (points - 1))
+    thinned = curve[::stride]
+    if thinned[-1] != curve[-1]:
+        thinned.append(curve[-1])
+    return [(out, error - offset) for out, error in thinned]
+
+
 def interpolate_offsets(known):
     """Comparator offsets at every k from the three simulated ones, k = -7, 0, +7."""
     offsets = []
@@ -319,13 +385,56 @@ def simulate(work, env):
     params["ota1_offset"] = figure(ota1, "ota1_offset_v")
     params["settle1"] = math.exp(-2 * math.pi * figure(ota1, "ugf_hz") * SETTLE_TIME)
     params["settle2"] = math.exp(-2 * math.pi * figure(ota2, "ugf_hz") * SETTLE_TIME)
-    params["swing1"] = output_swing(work / "ota1" / "ota1_swing.txt")
-    params["swing2"] = output_swing(work / "ota2" / "ota2_swing.txt")
+    for number in (1, 2):
+        curve = gain_curve(work / f"ota{number}" / f"ota{number}_swing.txt")
+        params[f"gain{number}_points"] = len(curve)
+        for index, (out, error) in enumerate(curve):
+            params[f"gain{number}_out_{index}"] = out
+            params[f"gain{number}_in_{index}"] = error
+        # refresh caps share charge with the sense caps once a cycle
+        sense = figure(caps, f"cmfb_sense{number}")
+        refresh = figure(caps, f"cmfb_refresh{number}")
+        params[f"cm_hold{number}"] = sense / (sense + refresh)
     flicker_k, white, band = noise_terms(read_noise(work / "ota1" / "ota1_noise.txt"))
     params["ota1_flicker_k"] = flicker_k
     params["ota1_white_rms"] = math.sqrt(white)
-    extras = {"ota1_band_noise_uv": 1e6 * math.sqrt(band)}
+    extras = {"ota1_band_noise_uv": 1e6 * math.sqrt(band),
+              "swing_limit1_v": output_swing(work / "ota1" / "ota1_swing.txt"),
+              "swing_limit2_v": output_swing(work / "ota2" / "ota2_swing.txt")}
     return params, extras
+
+
+def kit_mim_coefficient(pdk_root):
+    """Relative mismatch of the kit's MIM model times sqrt(area), in um: sigma = this / sqrt(w l mf)."""
+    model = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice" / f"{MIM}.model.spice"
+    try:
+        text = model.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the kit's MIM model {model}: {error.strerror}") from error
+    found = re.search(r"AGAUSS\(0,\s*1(?:\.0)?,\s*1\)\s*\*\s*([0-9.eE+-]+)\s*\*\s*([0-9.eE+-]+)\s*\*"
+                      r"\s*\(carea\s*\+\s*cperim\)\s*/\s*sqrt\(wc\s*\*\s*lc\s*\*\s*mf\)", text)
+    if not found:
+        raise MeasurementError(f"{model}: no mismatch term of the form AGAUSS * a * b * C / sqrt(wc lc mf)")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def drawn_unit(netlist, cell="saunify_unitcaps"):
+    """Width, length and mf of the unit cap between DP and LP0 in the drawn array's netlist."""
+    pattern = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
+    for line in subcircuit_lines(netlist, cell):
+        found = pattern.match(line)
+        if found and {found.group(1).upper(), found.group(2).upper()} == {"DP", "LP0"}:
+            sizes = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", found.group(3).lower()))
+            if "w" not in sizes or "l" not in sizes:
+                raise MeasurementError(f"unit cap without w and l in {cell}: {line}")
+            return float(sizes["w"]), float(sizes["l"]), float(sizes.get("mf", 1))
+    raise MeasurementError(f"no unit cap between DP and LP0 in {cell}")
+
+
+def kit_unit_sigma(env):
+    """The kit's relative mismatch sigma of one drawn unit cap, from its drawn size."""
+    width, length, multiplier = drawn_unit(env["SIGNOFF_NETLIST"])
+    return kit_mim_coefficient(env["PDK_ROOT"]) / math.sqrt(width * length * multiplier), width, length
 
 
 def write_parameters(path, params):

@@ -18,6 +18,8 @@ SETTLE = 1024
 SIGNAL_HZ = 103 * FS / RECORD
 # below this the sine fit reads the shaped noise, not the gain
 GAIN_CHECK_DBFS = -20
+STATES = ("x1d", "x1c", "x2d", "x2c")
+SWINGS = ("swing1_v", "swing2_v", "swing1_diff_v", "swing2_diff_v")
 
 
 def compile_model(work):
@@ -31,22 +33,41 @@ def compile_model(work):
     return image
 
 
-def run(image, out, parameters, cycles, amplitude_v=0.0, dc_v=0.0, seed=1, noise=True, mismatch=None):
-    """One model run; the largest integrator excursions a side, by name."""
+def run(image, out, parameters, cycles, amplitude_v=0.0, dc_v=0.0, seed=1, noise=True, mismatch=None,
+        rotate=False, offset_sigmas=None, start=None, trace=None, patterns=None, replay=None):
+    """One model run; the largest integrator excursions, by name.
+
+    offset_sigmas is (comparator, OTA1) in volts, drawn per seed; start holds the
+    initial x1d, x1c, x2d and x2c; trace and patterns are files for the states and
+    the latch patterns of every cycle; replay is a file of x1d x1c x2d x2c a line from
+    which each cycle starts.
+    """
     arguments = ["vvp", "-n", str(image), f"+cycles={cycles}", f"+out={out}",
                  f"+amplitude={amplitude_v:.9g}", f"+frequency={SIGNAL_HZ:.9g}", f"+dc={dc_v:.9g}",
-                 f"+seed={seed}", f"+noise={1 if noise else 0}", f"+fs={FS:.9g}"]
+                 f"+seed={seed}", f"+noise={1 if noise else 0}", f"+fs={FS:.9g}", f"+rotate={1 if rotate else 0}"]
     if parameters is not None:
         arguments.append(f"+params={parameters}")
     if mismatch is not None:
         arguments.append(f"+mismatch={mismatch:.9g}")
+    if offset_sigmas is not None:
+        arguments += [f"+comparator_sigma={offset_sigmas[0]:.9g}", f"+ota1_sigma={offset_sigmas[1]:.9g}"]
+    for name, value in (start or {}).items():
+        if name not in STATES:
+            raise MeasurementError(f"unknown model state {name}")
+        arguments.append(f"+{name}={value:.9g}")
+    if trace is not None:
+        arguments.append(f"+trace={trace}")
+    if patterns is not None:
+        arguments.append(f"+patterns={patterns}")
+    if replay is not None:
+        arguments.append(f"+replay={replay}")
     with slots.slot():
         result = subprocess.run(arguments, capture_output=True, text=True)
     printed = (result.stdout + result.stderr).upper()
     if result.returncode != 0 or "FATAL" in printed or "ERROR" in printed:
         raise MeasurementError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
     swings = {}
-    for name in ("swing1_v", "swing2_v"):
+    for name in SWINGS:
         found = re.search(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
         if not found:
             raise MeasurementError(f"model run printed no {name}")
@@ -58,17 +79,17 @@ def run(image, out, parameters, cycles, amplitude_v=0.0, dc_v=0.0, seed=1, noise
 class Tone:
     sndr_db: float
     amplitude_dbfs: float
-    swing1_v: float
-    swing2_v: float
+    swings: dict
 
 
-def tone(image, out, parameters, amplitude_dbfs, seed=1, mismatch=None, noise=True):
+def tone(image, out, parameters, amplitude_dbfs, seed=1, mismatch=None, noise=True, rotate=False,
+         offset_sigmas=None, patterns=None):
     """SNDR of one sine record at amplitude_dbfs, gain checked against the input."""
     amplitude = FULL_SCALE_V * 10 ** (amplitude_dbfs / 20)
     swings = run(image, out, parameters, SETTLE + RECORD, amplitude_v=amplitude, seed=seed, noise=noise,
-                 mismatch=mismatch)
+                 mismatch=mismatch, rotate=rotate, offset_sigmas=offset_sigmas, patterns=patterns)
     codes = spectrum.read_record(out, count=RECORD, skip=SETTLE)
     result = spectrum.measure(codes, FS, SIGNAL_HZ, input_amplitude_v=amplitude, start=SETTLE)
     if amplitude_dbfs >= GAIN_CHECK_DBFS:
         spectrum.check_gain(result)
-    return Tone(result.sndr_db, result.amplitude_dbfs, swings["swing1_v"], swings["swing2_v"])
+    return Tone(result.sndr_db, result.amplitude_dbfs, swings)

@@ -35,6 +35,13 @@ class Measurement:
 
 
 @dataclass
+class Tone:
+    power_dbfs: float
+    frequency_hz: float
+    floor_dbfs: float
+
+
+@dataclass
 class Sweep:
     peak_sndr_db: float
     peak_amplitude_dbfs: float
@@ -219,6 +226,49 @@ def check_gain(result, tolerance=GAIN_TOLERANCE, max_phase_deg=None):
         raise MeasurementError(f"gain is {result.gain:.4f}, more than {tolerance:.1%} off 1")
     if max_phase_deg is not None and abs(result.phase_deg) > max_phase_deg:
         raise MeasurementError(f"phase is {result.phase_deg:.2f} deg, beyond {max_phase_deg} deg")
+
+
+def largest_tone(codes, fs, band=BAND_HZ, guard=GUARD_BINS):
+    """Largest in-band line of a record at a DC input, with the noise floor of one lobe."""
+    return largest_tone_volts(code_volts(codes), fs, band, guard)
+
+
+def largest_tone_volts(volts, fs, band=BAND_HZ, guard=GUARD_BINS):
+    """The same from output voltages.
+
+    The line is the largest in-band bin outside the DC lobe; its power is the sum of the bins
+    within guard of it. The floor is the mean power of the other in-band bins outside the DC
+    lobe times the width of a lobe. Powers are in dBFS, 0 dBFS a sine of full-scale amplitude.
+    """
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size == 0 or not np.all(np.isfinite(volts)):
+        raise MeasurementError("output voltages are not a finite non-empty list")
+    low, high = band
+    if not 0 < low < high < fs / 2:
+        raise MeasurementError(f"band {low} to {high} Hz is not inside 0 to fs/2")
+    frequency, spectrum = power_spectrum(volts, fs)
+    bins = np.arange(spectrum.size)
+    in_band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(in_band) < 8 * guard:
+        raise MeasurementError(f"{np.count_nonzero(in_band)} bins in the band: record too short")
+
+    # peak outside the DC lobe
+    search = in_band & (bins > guard)
+    peak = np.flatnonzero(search)[np.argmax(spectrum[search])]
+    line = np.abs(bins - peak) <= guard
+    clean = search & ~line
+    if not np.any(clean):
+        raise MeasurementError("no bin of the band is free of DC and the line")
+
+    # line and floor powers
+    full_scale_power = FULL_SCALE_V ** 2 / 2.0
+    power = spectrum[line].sum()
+    floor = spectrum[clean].mean() * np.count_nonzero(line)
+    if not power > 0 or not floor > 0:
+        raise MeasurementError("the band holds no power: the record does not move")
+    return Tone(power_dbfs=10.0 * math.log10(power / full_scale_power),
+                frequency_hz=float(frequency[peak]),
+                floor_dbfs=10.0 * math.log10(floor / full_scale_power))
 
 
 def sweep_figures(points, small_signal_points=SMALL_SIGNAL_POINTS):

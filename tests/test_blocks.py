@@ -57,3 +57,109 @@ def test_output_swing_fails_without_a_limit(tmp_path):
     sweep.write_text("\n".join(f"{step / 100} {step / 100} {step / 1e6}" for step in range(-100, 101)) + "\n")
     with pytest.raises(MeasurementError):
         blocks.output_swing(sweep)
+
+
+def write_sweep(path, offset=0.0, gain=5000.0, knee=0.9):
+    lines = []
+    for step in range(-160, 161):
+        out = step / 100
+        error = offset + out / gain + math.copysign(max(abs(out) - knee, 0) ** 2 * 0.5, out)
+        lines.append(f"{out:.3f} {out:.6f} {error:.9f}")
+    path.write_text("v(outp)-v(outn) v(inp)-v(inn)\n" + "\n".join(lines) + "\n")
+
+
+def test_gain_curve_removes_the_offset_and_keeps_the_shape(tmp_path):
+    sweep = tmp_path / "swing.txt"
+    write_sweep(sweep, offset=1e-3)
+    curve = blocks.gain_curve(sweep, points=65)
+    assert len(curve) <= 66
+    outs = [out for out, _ in curve]
+    assert outs == sorted(outs) and outs[0] == pytest.approx(-1.6) and outs[-1] == pytest.approx(1.6)
+    for out, error in curve:
+        expected = out / 5000 + math.copysign(max(abs(out) - 0.9, 0) ** 2 * 0.5, out)
+        assert error == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_curve_keeps_only_rising_outputs(tmp_path):
+    sweep = tmp_path / "swing.txt"
+    rows = [f"{step / 100:.3f} {min(step / 100, 1.2):.6f} {step / 1e5:.9f}" for step in range(-150, 161)]
+    sweep.write_text("\n".join(rows) + "\n")
+    curve = blocks.gain_curve(sweep)
+    outs = [out for out, _ in curve]
+    assert all(b > a for a, b in zip(outs, outs[1:]))
+    assert outs[-1] == pytest.approx(1.2)
+
+
+def test_gain_curve_needs_both_signs(tmp_path):
+    sweep = tmp_path / "swing.txt"
+    sweep.write_text("\n".join(f"{step / 100} {step / 100} {step / 1e6}" for step in range(1, 100)) + "\n")
+    with pytest.raises(MeasurementError):
+        blocks.gain_curve(sweep)
+
+
+NETLIST = """* cells
+.subckt saunify_ota1 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB AVDD AVSS
+XCC1 OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 mf=1 m=1
+XCS1 AP BP sky130_fd_pr__cap_mim_m3_1 w=6.5
++ l=6.5 mf=1 m=1
+.ends
+.subckt saunify_ota2 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB AVDD AVSS
+XCC1 OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 mf=1 m=1
+XCS1 AP BP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1 m=1
+.ends
+.subckt saunify_unitcaps TP BP TN BN DP DN LP0 AVSS
+X0 TP BP sky130_fd_pr__cap_mim_m3_1 l=4.07 w=4.07
+X7 LP0 DP sky130_fd_pr__cap_mim_m3_1 l=4.1 w=4.07
+.ends
+"""
+
+
+def test_cmfb_caps_of_both_otas(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    groups = blocks.cmfb_caps({"SIGNOFF_NETLIST": str(netlist)})
+    assert groups["cmfb_sense1"] == ["w=6.5 l=6.5 mf=1 m=1"]
+    assert groups["cmfb_refresh1"] == ["w=6.5  l=6.5 mf=1 m=1"]
+    assert groups["cmfb_refresh2"] == ["w=3 l=3 mf=1 m=1"]
+
+
+def test_cmfb_caps_fail_without_a_refresh_cap(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("XCS1 AP BP sky130_fd_pr__cap_mim_m3_1 w=3", "XCS1 AP BQ sky130_fd_pr__cap_mim_m3_1 w=3"))
+    with pytest.raises(MeasurementError):
+        blocks.cmfb_caps({"SIGNOFF_NETLIST": str(netlist)})
+
+
+def test_drawn_unit_reads_the_dac_unit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    assert blocks.drawn_unit(netlist) == (4.07, 4.1, 1.0)
+    netlist.write_text(NETLIST.replace("X7 LP0 DP", "X7 LP1 DP"))
+    with pytest.raises(MeasurementError):
+        blocks.drawn_unit(netlist)
+
+
+def kit(tmp_path, term):
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_pr__cap_mim_m3_1.model.spice").write_text(
+        f".param czero = 'carea + cperim+MC_MM_SWITCH*{term}'\n")
+    return tmp_path
+
+
+def test_kit_mim_coefficient_and_unit_sigma(tmp_path):
+    root = kit(tmp_path, "AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc*mf)")
+    assert blocks.kit_mim_coefficient(root) == pytest.approx(0.028)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    sigma, width, length = blocks.kit_unit_sigma({"SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": str(root)})
+    assert sigma == pytest.approx(0.028 / math.sqrt(4.07 * 4.1))
+    assert (width, length) == (4.07, 4.1)
+
+
+def test_kit_mim_coefficient_fails_on_another_form(tmp_path):
+    root = kit(tmp_path, "AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc)")
+    with pytest.raises(MeasurementError):
+        blocks.kit_mim_coefficient(root)
+    with pytest.raises(MeasurementError):
+        blocks.kit_mim_coefficient(tmp_path / "nokit")

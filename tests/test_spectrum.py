@@ -15,6 +15,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 STEP_V = 1.6 / 15
 BAND_FRACTION = (1000.0 - 10.0) / (FS / 2)
+OSR = 64
+SHAPED_TOLERANCE_DB = 1.5
 
 
 def tone_hz(length, near=317.0):
@@ -35,6 +37,54 @@ def record(length=2 ** 14, amplitude=0.4, sigma=STEP_V / 2, seed=1, **options):
     frequency = tone_hz(length)
     noise = np.random.default_rng(seed).normal(0.0, sigma, length)
     return quantise(sine(length, amplitude, frequency, **options) + noise), frequency
+
+
+def second_order_codes(length, amplitude, frequency, offset=0.0):
+    """Codes of an ideal 16-level second-order loop, NTF (1 - z^-1)^2, started at rest."""
+    codes = np.empty(length, dtype=int)
+    error = earlier = 0.0
+    for index, value in enumerate((offset + sine(length, amplitude, frequency)).tolist()):
+        wanted = value - 2.0 * error + earlier
+        code = min(max(round((wanted * 15 / 0.8 + 15) / 2), 0), 15)
+        earlier, error = error, 0.8 * (2 * code - 15) / 15 - wanted
+        codes[index] = code
+    return codes
+
+
+def textbook_sqnr_db(amplitude, osr=OSR):
+    return (10 * math.log10(amplitude ** 2 / 2 / (STEP_V ** 2 / 12))
+            - 10 * math.log10(math.pi ** 4 / 5) + 50 * math.log10(osr))
+
+
+def amplitude_v(dbfs):
+    return 0.8 * 10 ** (dbfs / 20)
+
+
+def shaped_record(dbfs=-3.0):
+    length = 2 ** 16
+    # 163 periods, a prime, so the input does not repeat within the record
+    frequency = tone_hz(length, near=318.0)
+    amplitude = amplitude_v(dbfs)
+    # From rest and without an offset the loop ends the record in the state it started from,
+    # and such a record leaks nothing even through a rectangular window. An offset of half a
+    # step over the record leaves the end state half a step away, as in a record cut from a
+    # running modulator.
+    codes = second_order_codes(length, amplitude, frequency, offset=STEP_V / (2 * length))
+    return codes, frequency, textbook_sqnr_db(amplitude)
+
+
+def dc_record(length=2 ** 16, tones=(), sigma=1e-4, offset=0.25, seed=5):
+    """Output volts at a DC input: offset, white noise and (amplitude, frequency) tones."""
+    volts = offset + np.random.default_rng(seed).normal(0.0, sigma, length)
+    for amplitude, frequency in tones:
+        volts += sine(length, amplitude, frequency)
+    return volts
+
+
+def lobe_floor_dbfs(sigma, length=2 ** 16):
+    # white noise puts 2 sigma^2 / length in each bin, and a lobe is 2 * guard + 1 bins wide
+    lobe = 2 * sigma ** 2 / length * (2 * spectrum.GUARD_BINS + 1)
+    return 10 * math.log10(lobe / 0.32)
 
 
 def write(path, codes, header="# test record\n"):
@@ -69,6 +119,25 @@ def test_quantised_record_known_answer():
     assert result.sndr_db == pytest.approx(10 * math.log10(0.08 / noise), abs=0.5)
     assert result.snr_db >= result.sndr_db
     spectrum.check_gain(result)
+
+
+def test_shaped_noise_known_answer():
+    codes, frequency, expected = shaped_record()
+    # no overload: the quantiser never clips
+    assert codes.min() > 0 and codes.max() < 15
+    result = spectrum.measure(codes, FS, frequency)
+    assert result.amplitude_dbfs == pytest.approx(-3.0, abs=0.01)
+    # 99.7 dB from the textbook
+    assert result.sndr_db == pytest.approx(expected, abs=SHAPED_TOLERANCE_DB)
+
+
+def test_rectangular_window_fails_shaped_noise(monkeypatch):
+    codes, frequency, expected = shaped_record()
+    monkeypatch.setattr(spectrum, "blackman_harris", np.ones)
+    result = spectrum.measure(codes, FS, frequency)
+    # the noise shaped out of the band leaks back into it through the sidelobes
+    assert result.sndr_db != pytest.approx(expected, abs=SHAPED_TOLERANCE_DB)
+    assert result.sndr_db < expected - 10.0
 
 
 def test_phase_of_input_and_delay():
@@ -163,6 +232,68 @@ def test_sweep_without_unit_slope_fails():
     points = [(-80.0, 5.0), (-60.0, 10.0), (-40.0, 15.0), (-3.0, 80.0)]
     with pytest.raises(MeasurementError, match="dB/dB"):
         spectrum.sweep_figures(points)
+
+
+def test_largest_tone_known_answer():
+    length = 2 ** 16
+    frequency = tone_hz(length, near=400.0)
+    # Gaussian noise of half a step makes the quantisation error uniform and white
+    volts = dc_record(length, [(amplitude_v(-10.0), frequency)], sigma=STEP_V / 2)
+    tone = spectrum.largest_tone(quantise(volts), FS)
+    assert tone.frequency_hz == pytest.approx(frequency, abs=1e-6)
+    assert tone.power_dbfs == pytest.approx(-10.0, abs=0.1)
+    sigma = math.sqrt((STEP_V / 2) ** 2 + STEP_V ** 2 / 12)
+    assert tone.floor_dbfs == pytest.approx(lobe_floor_dbfs(sigma, length), abs=1.0)
+
+
+def test_largest_tone_ignores_dc_lobe_and_out_of_band():
+    length = 2 ** 16
+    frequency = tone_hz(length, near=500.0)
+    # a drift two bins from DC spills into the band's first bins, inside the DC lobe
+    drift = 2 * FS / length
+    tones = [(amplitude_v(-20.0), drift), (amplitude_v(-20.0), 3000.0),
+             (amplitude_v(-60.0), frequency)]
+    tone = spectrum.largest_tone_volts(dc_record(length, tones), FS)
+    assert tone.frequency_hz == pytest.approx(frequency, abs=1e-6)
+    assert tone.power_dbfs == pytest.approx(-60.0, abs=0.1)
+
+
+def test_tone_under_floor_reads_noise():
+    floor = lobe_floor_dbfs(1e-4)
+    volts = dc_record(tones=[(amplitude_v(floor - 10.0), tone_hz(2 ** 16, near=500.0))])
+    tone = spectrum.largest_tone_volts(volts, FS)
+    assert tone.floor_dbfs == pytest.approx(floor, abs=1.0)
+    # the largest lobe of white noise alone stands a few dB above the floor
+    assert tone.floor_dbfs < tone.power_dbfs < tone.floor_dbfs + 6.0
+
+
+@pytest.mark.parametrize("low_dbfs, high_dbfs", [(-40.0, -46.0), (-46.0, -40.0)])
+def test_larger_of_two_tones(low_dbfs, high_dbfs):
+    length = 2 ** 16
+    low_hz, high_hz = tone_hz(length, near=200.0), tone_hz(length, near=600.0)
+    tones = [(amplitude_v(low_dbfs), low_hz), (amplitude_v(high_dbfs), high_hz)]
+    tone = spectrum.largest_tone_volts(dc_record(length, tones), FS)
+    larger_dbfs, larger_hz = max((low_dbfs, low_hz), (high_dbfs, high_hz))
+    assert tone.frequency_hz == pytest.approx(larger_hz, abs=1e-6)
+    assert tone.power_dbfs == pytest.approx(larger_dbfs, abs=0.1)
+
+
+@pytest.mark.parametrize("codes", [[7, 8, 16] * 10000, [7, -1, 8] * 10000, [7, 7.5, 8] * 10000,
+                                   [7, math.nan, 8] * 10000, [[7, 8]] * 10000, []])
+def test_largest_tone_garbled_codes_fail(codes):
+    with pytest.raises(MeasurementError):
+        spectrum.largest_tone(codes, FS)
+
+
+def test_largest_tone_short_record_fails():
+    codes = quantise(dc_record(2 ** 12, [(amplitude_v(-10.0), 500.0)], sigma=STEP_V / 2))
+    with pytest.raises(MeasurementError, match="record too short"):
+        spectrum.largest_tone(codes, FS)
+
+
+def test_largest_tone_still_record_fails():
+    with pytest.raises(MeasurementError, match="does not move"):
+        spectrum.largest_tone(np.full(2 ** 16, 7), FS)
 
 
 def run(capsys, *arguments):
