@@ -68,6 +68,14 @@ def compare(name, vin, folder, modulator, image, parameter_file, settings, vdd, 
         print(f"{label}_step_rms_mv_{name} = {found.rms_mv:.3f}")
     step_codes = [2 * int(count) - LEVELS for count in steps["ones"]]
     print(f"codes_differing_step_{name} = {agreement.codes_differing(step_codes, transistor_codes)}")
+    # a code that differs moves integrator 1 by about 45 mV and integrator 2 by
+    # about 220 mV, so the cycles whose codes agree show the rest apart
+    same = [index for index, (a, b) in enumerate(zip(step_codes, transistor_codes)) if a == b]
+    for state, label in (("x1d", "x1_diff"), ("x2d", "x2_diff")):
+        found = agreement.difference([steps[state][index] for index in same],
+                                     [states[state][settings.settle + index] for index in same])
+        print(f"{label}_step_same_code_largest_mv_{name} = {found.largest_mv:.3f}")
+        print(f"{label}_step_same_code_rms_mv_{name} = {found.rms_mv:.3f}")
 
     transistor_error = meancode.mean_code_error_pct(transistor_codes, vin)
     model_error = meancode.mean_code_error_pct(model_codes, vin)
