@@ -54,28 +54,35 @@ def equal_units(params):
 
 
 def mismatch_seeds(image, folder, parameter_file, amplitude, sigma, offset_sigmas, rotate=False, name="mismatch"):
-    results = []
-    for seed in MISMATCH_SEEDS:
-        result = loopmodel.tone(image, folder / f"{name}_{seed}.txt", parameter_file, amplitude, seed=seed,
-                                mismatch=sigma, offset_sigmas=offset_sigmas, rotate=rotate)
-        results.append(result.sndr_db)
-        print(f"sndr_{name}_db_seed_{seed} = {result.sndr_db:.2f}")
+    def record(seed):
+        return lambda: loopmodel.tone(image, folder / f"{name}_{seed}.txt", parameter_file, amplitude, seed=seed,
+                                      mismatch=sigma, offset_sigmas=offset_sigmas, rotate=rotate)
+
+    print(f"model: {name} seeds start", file=sys.stderr)
+    results = [result.sndr_db for result in loopmodel.side_by_side([record(seed) for seed in MISMATCH_SEEDS])]
+    print(f"model: {name} seeds done", file=sys.stderr)
+    for seed, sndr in zip(MISMATCH_SEEDS, results):
+        print(f"sndr_{name}_db_seed_{seed} = {sndr:.2f}")
     return results
 
 
 def dc_tones(image, folder, parameter_file, sigma, rotate):
     """Largest in-band line over the DC sweep, one seed of unit-cap mismatch; the worst point."""
-    worst = None
     name = "rotation" if rotate else "plain"
-    for fraction in DC_SWEEP:
-        out = folder / f"dc_{name}_{label(fraction)}.txt"
-        loopmodel.run(image, out, parameter_file, loopmodel.SETTLE + DC_RECORD, dc_v=fraction * FULL_SCALE_V,
-                      seed=DC_SEED, mismatch=sigma, rotate=rotate)
-        codes = spectrum.read_record(out, count=DC_RECORD, skip=loopmodel.SETTLE)
-        line = spectrum.largest_tone(codes, loopmodel.FS)
-        if worst is None or line.power_dbfs > worst[1].power_dbfs:
-            worst = (fraction, line)
-    return worst
+
+    def record(fraction):
+        def job():
+            out = folder / f"dc_{name}_{label(fraction)}.txt"
+            loopmodel.run(image, out, parameter_file, loopmodel.SETTLE + DC_RECORD, dc_v=fraction * FULL_SCALE_V,
+                          seed=DC_SEED, mismatch=sigma, rotate=rotate)
+            codes = spectrum.read_record(out, count=DC_RECORD, skip=loopmodel.SETTLE)
+            return spectrum.largest_tone(codes, loopmodel.FS)
+        return job
+
+    print(f"model: DC sweep, {name}, start", file=sys.stderr)
+    lines = loopmodel.side_by_side([record(fraction) for fraction in DC_SWEEP])
+    print(f"model: DC sweep, {name}, done", file=sys.stderr)
+    return max(zip(DC_SWEEP, lines), key=lambda point: point[1].power_dbfs)
 
 
 def kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input):
@@ -144,14 +151,17 @@ def main():
     image = loopmodel.compile_model(folder)
 
     # amplitude sweep, nominal capacitors
+    def sweep_record(amplitude):
+        return lambda: loopmodel.tone(image, folder / f"sweep_{amplitude}.txt", parameter_file, amplitude,
+                                      seed=NOISE_SEED)
+
+    print("model: amplitude sweep start", file=sys.stderr)
+    tones = dict(zip(AMPLITUDES_DBFS, loopmodel.side_by_side([sweep_record(amplitude)
+                                                              for amplitude in AMPLITUDES_DBFS])))
+    print("model: amplitude sweep done", file=sys.stderr)
     points = []
-    tones = {}
-    for amplitude in AMPLITUDES_DBFS:
-        print(f"model record at {amplitude} dBFS", file=sys.stderr)
-        result = loopmodel.tone(image, folder / f"sweep_{amplitude}.txt", parameter_file, amplitude,
-                                seed=NOISE_SEED)
+    for amplitude, result in tones.items():
         points.append((amplitude, result.sndr_db))
-        tones[amplitude] = result
         print(f"sndr_db_at_{label(amplitude)}_dbfs = {result.sndr_db:.2f}")
         if amplitude >= SWING_FROM_DBFS:
             for number in (1, 2):
@@ -163,7 +173,6 @@ def main():
         print(f"swing{number}_diff_at_peak_v = {peak.swings[f'swing{number}_diff_v']:.4f}")
 
     # unit caps, comparator and OTA1 offsets scattered, at the peak input
-    print("model mismatch seeds", file=sys.stderr)
     mismatch = mismatch_seeds(image, folder, parameter_file, peak_input, MISMATCH_SIGMA, offset_sigmas)
 
     # noise budget at the input, in band, from the block figures
@@ -175,10 +184,12 @@ def main():
     white = csum / cs1 * params["ota1_white_rms"] * math.sqrt(fraction)
     flicker = csum / cs1 * math.sqrt(params["ota1_flicker_k"] * math.log(BAND_HZ[1] / BAND_HZ[0]))
     signal_rms = FULL_SCALE_V * 10 ** (peak_input / 20) / math.sqrt(2)
-    quiet = loopmodel.tone(image, folder / "noiseless.txt", parameter_file, peak_input, noise=False)
     equal_file = work / "model_parameters_equal_units.txt"
     blocks.write_parameters(equal_file, equal_units(params))
-    quiet_equal = loopmodel.tone(image, folder / "noiseless_equal_units.txt", equal_file, peak_input, noise=False)
+    quiet, quiet_equal = loopmodel.side_by_side([
+        lambda: loopmodel.tone(image, folder / "noiseless.txt", parameter_file, peak_input, noise=False),
+        lambda: loopmodel.tone(image, folder / "noiseless_equal_units.txt", equal_file, peak_input, noise=False),
+    ])
     quantization = signal_rms / 10 ** (quiet_equal.sndr_db / 20)
     noiseless = signal_rms / 10 ** (quiet.sndr_db / 20)
     array = math.sqrt(max(noiseless ** 2 - quantization ** 2, 0.0))
@@ -196,7 +207,6 @@ def main():
 
     # kit mismatch and rotation, at nominal parameters only
     if env.get("SIGNOFF_CORNER") == "tt" and float(env["SIGNOFF_TEMP"]) == 27:
-        print("model kit-mismatch and rotation study", file=sys.stderr)
         kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

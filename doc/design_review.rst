@@ -196,23 +196,38 @@ deck alone and side by side. Rows marked open are not covered yet.
        the drawn unit, seven times the 0.1 % of the SNDR row. On the model
        20 seeds read 52.5 dB worst and 60.9 dB median.
      - major
-     - To come: the figure printed beside the row, and unit-cap errors
-       shaped by rotating the thresholds among the latches.
-     - open
+     - The model bench reads the kit's coefficient and the drawn unit size
+       and prints 20 seeds at that sigma (0.688 %): 55.93 dB worst and
+       64.80 dB median at tt, where 0.1 % would need a 28 um unit. Rotating
+       the thresholds among the latches (data-weighted averaging on the
+       quantizer side) gave 86.31 dB worst on the model; the transistor
+       step is not taken (design note on threshold rotation).
+     - model bench at tt: sndr_kit_mismatch and sndr_kit_rotation figures
    * - 18
      - The model updates and clips each side of an integrator alone, so a
        0.18 mV difference of the DAC levels drifts integrator 1's common
        mode by 0.2 V and clips it at -1.5 dBFS.
      - major
-     - To come: the switched-capacitor CMFB in the model, clipping on the
-       differential output, OTA gain as a function of swing.
-     - open
+     - The model keeps each integrator as its differential output, on which
+       the OTA's swept gain curve acts, and its common mode, which the CMFB
+       pulls back by Cc / (Cc + Cr) a cycle. At ss devices and 105 C
+       integrator 1 reaches 0.343 V a side at the peak (-0.25 dBFS, 86.10 dB).
+     - model bench: sweep to 0 dBFS, swing1 and swing2 at the peak
    * - 19
      - model_agreement compares only the mean code at one DC input, so it
        cannot see the coefficients, the noise transfer or the swings.
      - major
-     - To come: cycle-by-cycle comparison of the integrator outputs and codes.
-     - open
+     - model_agreement starts the model from the transistors' states and
+       prints the largest and rms difference of both integrators'
+       differential outputs and common modes, free-running and one cycle
+       at a time, with the codes that differ, at +half scale at every
+       corner and near full scale at tt. One cycle at a time, the cycles
+       with equal codes step both integrators within 0.5 mV of the
+       transistors at tt and ss. The codes that differ (20 to 39 of 200)
+       come from the string's tap pairs, which are 16 to 24 mV below their
+       resting values at the strobe in a traced run, and which the model
+       does not have yet (design note on the real-number model).
+     - model_agreement figures; tests of saunify/agreement.py
    * - 20
      - The level shifter stacked on the comparator fails the kit's KLayout
        DRC (nsdm.1) along the seam, and the row of 15 is not drawn.
@@ -224,14 +239,18 @@ deck alone and side by side. Rows marked open are not covered yet.
        distortion from the extracted Cu1 spread, which comes from units with
        different neighbours.
      - minor
-     - To come: two budget lines, and every unit with the same neighbours.
-     - open
+     - The budget prints quantization (4.99 uV at tt, from a noiseless
+       record with equal units) and array distortion (17.71 uV) apart. Every
+       unit with the same neighbours is to come with the drawn quantizer.
+     - model bench noise lines; the neighbours open
    * - 22
      - The peak SNDR row runs at ss, 105 C, but ff at 105 C with low caps
        reads 83.6 dB against 84.8 dB.
      - minor
-     - To come: the datasheet quotes the worst process at 105 C.
-     - open
+     - The datasheet quotes the peak SNDR and the noise budget at ff and
+       105 C, the worst process at the hot end (83.76 dB), beside the row's
+       figure at ss.
+     - model bench at ff
    * - 23
      - Two mismatch samples at +half scale start from a false DC operating
        point (AVDD at 2.30 V), and OTA1's output common mode is still
@@ -260,10 +279,115 @@ deck alone and side by side. Rows marked open are not covered yet.
        passes them while the ideal loop at -1 dBFS reads 79.8 dB instead of
        about 101.5 dB.
      - minor
-     - To come: a known-answer test with shaped noise.
-     - open
+     - An ideal 16-level second-order loop in numpy at -3 dBFS reads
+       within 1.5 dB of the textbook 99.7 dB (99.99 dB), and the same record
+       through a rectangular window reads 83.7 dB, which the test catches.
+     - test of the spectrum code
    * - 26
      - The xschem leaves are devices joined by net labels with no wires.
      - minor
      - To come: the leaves drawn with wires in their topology.
      - open
+
+Review of the summing-node switches, the power-up start and the run slots
+--------------------------------------------------------------------------
+
+The landed integrators, switch leaf, OTA loop benches, modulator bench and
+its settling and slot code were read, with a whole CI run on a clean clone,
+the same run pinned to 2 CPUs, traces at ff 1.7 V, ss and tt, three
+crossings and a check of the poly resistor against temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Pinned to 2 CPUs with 2 slots, CI took 138 minutes against the limit
+       of 120, so a 2-core machine cannot land a change. The locked
+       transistor rows set the floor, about 30 runs of 224 cycles.
+     - major
+     - No transistor run is made twice for one figure, and a new locked
+       transistor row runs only the levels it needs. The budget row stays
+       open with its best figure.
+     - open (cpu-ci in the pending list); cpu_seconds of every bench and
+       the CI time printed by .ci/run
+   * - 28
+     - ``make modulator`` in a clean clone ran six transient runs instead of
+       three and printed nothing while they ran.
+     - minor
+     - To come: tt at its own supply alone, and a line when each run starts
+       and ends.
+     - open
+   * - 29
+     - A crossing run at ff, 1.9 V, 105 C with high resistors and caps still
+       jumped to a false solution with rshunt in place; the node that led it
+       was not traced.
+     - minor
+     - To come: trace the string taps and the bias node of that run before
+       any further option.
+     - open
+   * - 30
+     - The tool notes said that res_xhigh_po loses its temperature
+       coefficient, which ngspice-45 here keeps.
+     - minor
+     - Tool notes corrected; the supply current at every corner is in the
+       datasheet.
+     - modulator bench supply current at every corner
+
+Review of the planned threshold rotation, test mode and gain modes
+------------------------------------------------------------------
+
+The plan for the work beyond the specification was read against the built
+quantizer, integrators, modulator and decimator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - With rotation on, the decimator's bubble correction alters blocks
+       that start at latch 1 or wrap round, and codes 1 and 14. The error is
+       outside the loop and not shaped.
+     - critical
+     - With rotation on, sinc3 and the pointer take the plain ones count.
+       On the model's rotated record 26.5 % of the codes changed under the
+       correction and the SNDR fell from 87.0 to 33.9 dB (design note on
+       threshold rotation).
+     - model bench rotation figures; the decimator mode is to come
+   * - 32
+     - A pointer fed from the decimator's registered code moves one cycle
+       late.
+     - major
+     - The pointer registers (p + ones of D) mod 15 at the rising edge of
+       P1, the sum formed while D holds through P2.
+     - open: the rotation bench is to come
+   * - 33
+     - The gain test levels of eight string segments out of 28 spread by
+       0.32 % sigma of their ratio, which a bench without mismatch cannot
+       show.
+     - major
+     - The test limits include the level's spread.
+     - open: the test mode is to come
+   * - 34
+     - Gain modes by raising Cs1 alone leave OTA1's offset and noise at the
+       input, 53 and 1.2 times 0.5 % of a 3 mV span at gain 128.
+     - major
+     - Gain modes only with a first stage whose offset and 1/f noise are
+       chopped or sampled away.
+     - open: the gain modes are to come
+   * - 35
+     - A pointer adder with an end-around carry closes a combinational loop
+       whenever p + ones = 15.
+     - major
+     - A 5-bit sum, less 15 when it reaches 15.
+     - open: the pointer's bench and reset test are to come

@@ -118,8 +118,6 @@ module saunify_model (
         else if (key == "temperature") temperature = value;
         else if (key == "ota1_white_rms") ota1_white_rms = value;
         else if (key == "ota1_flicker_k") ota1_flicker_k = value;
-        // printed by the bench only
-        else if (key == "swing1" || key == "swing2") ;
         else $fatal(1, "model: unknown parameter %s", key);
       end else if (count != -1) begin
         $fatal(1, "model: unreadable line in %s", path);

@@ -20,6 +20,8 @@ SWING_INPUT_V = 2e-3
 GAIN_POINTS = 129
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# instance name, both terminals, then the sizes
+MIM_INSTANCE = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
 
 
 def deck_body(path):
@@ -47,10 +49,9 @@ def integrator_caps():
     for bit in range(LEVELS):
         names[("saunify_integrator2", "DP", f"LP{bit}")] = f"cu2p_{bit}"
         names[("saunify_integrator2", "DN", f"LN{bit}")] = f"cu2n_{bit}"
-    pattern = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
     for cell in ("saunify_integrator1", "saunify_integrator2"):
         for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-            found = pattern.match(line)
+            found = MIM_INSTANCE.match(line)
             if not found:
                 continue
             key = names.get((cell, found.group(1).upper(), found.group(2).upper()))
@@ -81,11 +82,10 @@ def subcircuit_lines(netlist, cell):
 def cmfb_caps(env):
     """One sense cap (output to CMC) and one refresh cap (AP to BP) of each OTA's CMFB."""
     groups = {}
-    pattern = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
     for number, cell in ((1, "saunify_ota1"), (2, "saunify_ota2")):
         names = {("OUTP", "CMC"): f"cmfb_sense{number}", ("AP", "BP"): f"cmfb_refresh{number}"}
         for line in subcircuit_lines(env["SIGNOFF_NETLIST"], cell):
-            found = pattern.match(line)
+            found = MIM_INSTANCE.match(line)
             key = names.get((found.group(1).upper(), found.group(2).upper())) if found else None
             if key:
                 groups.setdefault(key, []).append(found.group(3))
@@ -420,9 +420,8 @@ def kit_mim_coefficient(pdk_root):
 
 def drawn_unit(netlist, cell="saunify_unitcaps"):
     """Width, length and mf of the unit cap between DP and LP0 in the drawn array's netlist."""
-    pattern = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$", re.IGNORECASE)
     for line in subcircuit_lines(netlist, cell):
-        found = pattern.match(line)
+        found = MIM_INSTANCE.match(line)
         if found and {found.group(1).upper(), found.group(2).upper()} == {"DP", "LP0"}:
             sizes = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", found.group(3).lower()))
             if "w" not in sizes or "l" not in sizes:

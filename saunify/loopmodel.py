@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,3 +94,12 @@ def tone(image, out, parameters, amplitude_dbfs, seed=1, mismatch=None, noise=Tr
     if amplitude_dbfs >= GAIN_CHECK_DBFS:
         spectrum.check_gain(result)
     return Tone(result.sndr_db, result.amplitude_dbfs, swings)
+
+
+def side_by_side(jobs):
+    """Results of the callables in order, as many running at once as there are slots."""
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(max_workers=min(len(jobs), slots.count())) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]

@@ -87,3 +87,14 @@ def test_unknown_parameter_fails(image, tmp_path):
     parameters.write_text("ota3_gain 100\n")
     with pytest.raises(MeasurementError):
         loopmodel.run(image, tmp_path / "codes.txt", parameters, 10, noise=False)
+
+
+def test_side_by_side_keeps_the_order_and_raises():
+    assert loopmodel.side_by_side([lambda value=value: value * value for value in (3, 1, 2)]) == [9, 1, 4]
+    assert loopmodel.side_by_side([]) == []
+
+    def broken():
+        raise MeasurementError("model run failed")
+
+    with pytest.raises(MeasurementError):
+        loopmodel.side_by_side([lambda: 1, broken])

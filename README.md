@@ -74,7 +74,7 @@ is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
 devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit 744530b. It gave SIGNOFF OPEN,
+made by `.ci/run` on a clean clone of commit e6d567b. It gave SIGNOFF OPEN,
 with only the production test-mode row open (not built yet, listed in
 signoff/pending). `signoff run signoff/saunify_quantizer_core.toml` in the
 same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
@@ -84,8 +84,8 @@ datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 84.76 dB | 4.76 dB | model |
-| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 65.40 dB | 1.40 dB | model |
+| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.10 dB | 6.10 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 71.90 dB | 7.90 dB | model |
 | dynamic range at tt (stretch) | model | >= 86 dB | 88.02 dB | 2.02 dB | model |
 | model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.133 % FS | 0.167 % FS | model and extracted core |
 | mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
@@ -109,14 +109,14 @@ datasheet has the same table with the corner of each figure.
 
 In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
 five mismatch samples read 0.133, 0.267, 0.133, 0.200 and 0.067 % FS. Every
-transistor run started from a supply ramp, and none of the 30 modulator and
+transistor run started from a supply ramp, and none of the 31 modulator and
 model_agreement runs was repeated (reruns = 0). The loop had settled by cycle
 13 to 16 in every run, and counting starts at cycle 24. The comparator offset
 moved from 6.20 to 6.96 mV with the merged extraction, whose mismatch draws are
 not the same as those of Magic's netlist (design note on the modulator run
 time). The three planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
-sndr_peak (48 dB), and the wrong padding of the bubble correction by
+sndr_peak (53.06 dB), and the wrong padding of the bubble correction by
 decimator_bench (216 failures).
 
 Every switch onto a summing node is an NMOS alone, since the latch reset kicks
@@ -128,11 +128,24 @@ tt`, schematic, outside CI, since no row uses it). The crossings of the ranges a
 operating ranges", and every block meets its rows there.
 
 Noise is not simulated in the transistor loop, since ngspice devices are silent
-in transient. In the model at ss devices, 1.7 V and 105 C the in-band noise at
-the input is 20.2 uV of kT/C, 14.8 uV of sampled OTA1 thermal noise, 4.7 uV of
-OTA1 flicker noise and 15.3 uV of quantization noise at the peak input, 29.7 uV
-in all (datasheet, section Noise budget, and the design note on the
-real-number model).
+in transient. At 105 C the worst process in the model is ff, whose peak is
+83.76 dB at -0.5 dBFS. Its in-band noise at the input is 23.4 uV of kT/C,
+15.4 uV of sampled OTA1 thermal noise, 4.6 uV of OTA1 flicker noise, 6.5 uV of
+quantization noise and 20.7 uV of distortion from the extracted spread of the
+unit caps, 35.7 uV in all (datasheet, section Noise budget, and the design
+note on the real-number model).
+
+The model keeps each integrator as its differential output, on which the OTA's
+swept gain curve acts, and its common mode, which the CMFB pulls back once a
+cycle. Its peak is set by the quantizer overloading near 0 dBFS, not by
+integrator 1, which stays within 0.35 V a side. With the kit's own unit-cap
+mismatch (0.688 % for the drawn unit) 20 seeds read 55.93 dB worst, and
+rotating the thresholds among the latches raises that to 86.31 dB on the
+model (design note on threshold rotation). model_agreement compares the model
+with the transistors cycle by cycle: with equal codes both integrators step
+within 0.5 mV of the transistors at tt and ss, and the codes that differ come
+from the string's tap pairs, which sit 16 to 24 mV low when the latches strobe
+(datasheet, section Model against transistors).
 
 ## Ports of saunify_modulator
 
@@ -217,17 +230,18 @@ Other targets:
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
 its wall time and the CPU time of all its commands. On the 8-core machine the
-run of commit 744530b took 2,208 s and 249 core-minutes (248 user, 1.3 system),
-against the architecture's budget of 180. The modulator bench took 11,754 CPU
-seconds of it (196 core-minutes for 27 runs of 224 cycles, 938 s for the three
-runs at tt and up to 1,635 s for a mismatch sample), model_agreement 1,085 s,
-the model bench 689 s and the decimator flow 222 s. The run of commit bc52fb3
-before this work took 3,758 s and 379 core-minutes. The run of commit
-2cb72ef, which only moved the benches' ngspice start-up into one function,
-gave the same table with no rerun in 2,274 s and 271 core-minutes (modulator
-12,193 s), so the figure moves by about a tenth between runs. The budget is still
-missed, and the row stays open in signoff/pending with its three attempts
-(design note on the modulator run time).
+run of commit e6d567b took 2,266 s and 262 core-minutes (260 user, 1.5
+system), against the architecture's budget of 180. The modulator bench took
+11,814 CPU seconds of it (197 core-minutes for 27 runs of 224 cycles, 1,274 s
+for the three runs at tt and up to 1,484 s for a corner or a mismatch sample),
+model_agreement 1,784 s (four runs at +half scale and one near full scale at
+tt), the model bench 998 s (443 s of it at tt, with the kit-mismatch and
+rotation records) and the decimator flow 196 s. The best run so far, of commit
+744530b before the model's cycle-by-cycle comparison, took 2,208 s and 249
+core-minutes, and the same code has read up to 271, so the figure moves by
+about a tenth between runs. The budget is still missed, and the row stays open
+in signoff/pending with its three attempts (design note on the modulator run
+time).
 
 Each ngspice run of the command benches (modulator, model_agreement, the model's
 block runs, OTA1 offset) and each vvp run of the model first takes one of a
@@ -246,7 +260,7 @@ number of corners signoff starts side by side.
 | rtl/ | the decimator (SystemVerilog) |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks, the modulator, model, OTA1 offset and decimator bench scripts, the crossing corners |
-| saunify/ | measurement code (mean code, physical range of a run, spectrum and SNDR, block runs for the model, the machine-wide simulator slots) |
+| saunify/ | measurement code (mean code, physical range of a run, spectrum, SNDR and tones, block runs for the model, the model against the transistors, bubble correction of rotated codes, the machine-wide simulator slots) |
 | tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its curve script, design review, crossings, design notes, pictures |

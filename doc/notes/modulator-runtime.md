@@ -186,6 +186,12 @@ machine. No run was repeated. The whole CI took 2,208 s and 249 core-minutes.
 The run of commit 2cb72ef gave the same figures in 2,274 s and 271
 core-minutes, with 12,193 s in the modulator bench.
 
+In the `.ci/run` of commit e6d567b, which adds a transistor run near full
+scale to model_agreement at tt and the kit-mismatch and rotation records to
+the model bench, CI took 2,266 s and 262 core-minutes, with 11,814 s in the
+modulator bench, 1,784 s in model_agreement and 998 s in the model bench. No
+run was repeated.
+
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
 2-core machine finishes inside 90 minutes.
