@@ -33,10 +33,6 @@ def label(amplitude):
     return str(amplitude).replace("-", "minus").replace(".", "p")
 
 
-def median(values):
-    return statistics.median(values)
-
-
 def equal_units(params):
     """The same parameters with every unit cap of an array at that array's mean."""
     equal = dict(params)
@@ -96,11 +92,11 @@ def kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input):
 
     plain = mismatch_seeds(image, folder, parameter_file, peak_input, sigma, offset_sigmas, name="kit")
     print(f"sndr_kit_mismatch_worst_db = {min(plain):.2f}")
-    print(f"sndr_kit_mismatch_median_db = {median(plain):.2f}")
+    print(f"sndr_kit_mismatch_median_db = {statistics.median(plain):.2f}")
     rotated = mismatch_seeds(image, folder, parameter_file, peak_input, sigma, offset_sigmas, rotate=True,
                              name="kit_rotation")
     print(f"sndr_kit_rotation_worst_db = {min(rotated):.2f}")
-    print(f"sndr_kit_rotation_median_db = {median(rotated):.2f}")
+    print(f"sndr_kit_rotation_median_db = {statistics.median(rotated):.2f}")
 
     # what the decimator's bubble correction does to the rotated blocks
     patterns = folder / "rotation_patterns.txt"
@@ -215,7 +211,7 @@ def main():
     print(f"peak_input_dbfs = {peak_input}")
     print(f"sndr_peak_db = {peak_sndr:.2f}")
     print(f"sndr_cap_mismatch_db = {min(mismatch):.2f}")
-    print(f"sndr_cap_mismatch_median_db = {median(mismatch):.2f}")
+    print(f"sndr_cap_mismatch_median_db = {statistics.median(mismatch):.2f}")
     # a loop that does not rise dB for dB at small inputs has no dynamic range to
     # quote; dr_db is then left out, and its row fails as not measured
     try:

@@ -127,7 +127,7 @@ where OTA1 needs 2 mV of input. What ends the sweep is the quantizer: its
 input carries the signal plus (NTF - 1) e, at most three half-steps, so a
 sample can overload above 6.5 steps of input (0.70 V, -1.2 dBFS), and at
 0 dBFS integrator 2 passes the eight steps of the quantizer (0.43 V a side)
-and the SNDR falls by 9 to 14 dB (design note on the real-number model). The
+and the SNDR falls by 7 to 14 dB (design note on the real-number model). The
 mean-code curve is the noiseless model at tt over 2,000 cycles a point, with
 the three transistor runs of the modulator bench at tt. The model's gain is
 0.14 % low. Of that, 0.1 % is the extracted ratio of the 15 Cu1 (37.5 fF each

@@ -116,7 +116,7 @@ error overload.
 With the CMFB in the model, integrator 1 stays inside OTA1's range up to full
 scale, and the peak is set by the quantizer. At 0 dBFS integrator 2 passes
 0.43 V a side, where the quantizer input leaves its eight steps, and the SNDR
-falls by 9 to 14 dB from its peak at every corner. The model bench printed
+falls by 7 to 14 dB from its peak at every corner. The model bench printed
 (swings a side, from VCM):
 
 | corner | peak input | peak SNDR | int. 1 / int. 2 at the peak | SNDR at 0 dBFS | int. 1 / int. 2 at 0 dBFS |
