@@ -236,7 +236,9 @@ system), against the architecture's budget of 180. The modulator bench took
 for the three runs at tt and up to 1,484 s for a corner or a mismatch sample),
 model_agreement 1,784 s (four runs at +half scale and one near full scale at
 tt), the model bench 998 s (443 s of it at tt, with the kit-mismatch and
-rotation records) and the decimator flow 196 s. The best run so far, of commit
+rotation records) and the decimator flow 196 s. The run of commit bfa2f2e,
+which runs the model's records side by side in the slots, gave the same table
+and figures in 2,339 s and 284 core-minutes (modulator 12,695 s). The best run so far, of commit
 744530b before the model's cycle-by-cycle comparison, took 2,208 s and 249
 core-minutes, and the same code has read up to 271, so the figure moves by
 about a tenth between runs. The budget is still missed, and the row stays open

@@ -190,7 +190,12 @@ In the `.ci/run` of commit e6d567b, which adds a transistor run near full
 scale to model_agreement at tt and the kit-mismatch and rotation records to
 the model bench, CI took 2,266 s and 262 core-minutes, with 11,814 s in the
 modulator bench, 1,784 s in model_agreement and 998 s in the model bench. No
-run was repeated.
+run was repeated. The model bench's records waited for slots behind the
+transistor runs, so its tt corner took 2,072 s of wall time for 443 CPU s.
+With the records side by side (commit bfa2f2e) the same bench took 116 s at
+tt on a quiet machine and 730 to 1,107 s a corner in CI, which took 2,339 s
+and 284 core-minutes, with 12,695 s in the modulator bench for the same
+figures.
 
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
