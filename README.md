@@ -74,7 +74,8 @@ is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
 devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit e6d567b. It gave SIGNOFF OPEN,
+made by `.ci/run` on a clean clone of commit e6d567b (the runs of bfa2f2e and
+d83868e gave the same figures). It gave SIGNOFF OPEN,
 with only the production test-mode row open (not built yet, listed in
 signoff/pending). `signoff run signoff/saunify_quantizer_core.toml` in the
 same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
@@ -230,18 +231,15 @@ Other targets:
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
 its wall time and the CPU time of all its commands. On the 8-core machine the
-run of commit e6d567b took 2,266 s and 262 core-minutes (260 user, 1.5
+run of commit d83868e took 1,880 s and 230 core-minutes (229 user, 1.6
 system), against the architecture's budget of 180. The modulator bench took
-11,814 CPU seconds of it (197 core-minutes for 27 runs of 224 cycles, 1,274 s
-for the three runs at tt and up to 1,484 s for a corner or a mismatch sample),
-model_agreement 1,784 s (four runs at +half scale and one near full scale at
-tt), the model bench 998 s (443 s of it at tt, with the kit-mismatch and
-rotation records) and the decimator flow 196 s. The run of commit bfa2f2e,
-which runs the model's records side by side in the slots, gave the same table
-and figures in 2,339 s and 284 core-minutes (modulator 12,695 s). The best run so far, of commit
-744530b before the model's cycle-by-cycle comparison, took 2,208 s and 249
-core-minutes, and the same code has read up to 271, so the figure moves by
-about a tenth between runs. The budget is still missed, and the row stays open
+9,615 CPU seconds of it (160 core-minutes for 27 runs of 224 cycles, 1,125 s
+for the three runs at tt and up to 1,241 s for a corner or a mismatch sample),
+model_agreement 1,600 s (four runs at +half scale and one near full scale at
+tt), the model bench 1,186 s (515 s of it at tt, with the kit-mismatch and
+rotation records) and the decimator flow 198 s. Runs of the same benches read
+262 core-minutes (e6d567b) and 284 (bfa2f2e), so the figure moves by up to a
+fifth between runs. The budget is still missed, and the row stays open
 in signoff/pending with its three attempts (design note on the modulator run
 time).
 

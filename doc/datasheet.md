@@ -57,7 +57,8 @@ changes only after the strobe in the low phase. Mid-scale input gives
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
 `.ci/run` on a clean clone of commit e6d567b with an empty HOME (SIGNOFF OPEN,
 with only the production test-mode row open, which is not built yet),
-and is named by the bench of that run. A row holds at every corner it names,
+and is named by the bench of that run. The runs of commits bfa2f2e and d83868e
+gave the same figures. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
 peak SNDR row runs the ss devices at 105 C. "Extracted core" means that the

@@ -197,6 +197,12 @@ tt on a quiet machine and 730 to 1,107 s a corner in CI, which took 2,339 s
 and 284 core-minutes, with 12,695 s in the modulator bench for the same
 figures.
 
+The `.ci/run` of commit d83868e, with the same runs, started on a machine
+that had just booted and took 1,880 s and 230 core-minutes, with 9,615 s in the
+modulator bench (1,125 s for the three runs at tt, 890 to 1,241 s a corner or
+mismatch sample), 1,600 s in model_agreement and 1,186 s in the model bench.
+No run was repeated.
+
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
 2-core machine finishes inside 90 minutes.
@@ -207,8 +213,8 @@ The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
 | 2 | early stop of a run that leaves the physical range; vntol, abstol and T/16 tried and not kept | 379 (bc52fb3, with the model and flow added) | 17,528 |
 | 3 | machine-wide slots, power-up start with no reruns, merged comparator extraction | 249 (744530b, with three more runs) | 11,754 |
 
-The third attempt cut CI by a third, but it still misses the budget by about
-70 core-minutes, of which the modulator's 27 runs are 196. The row cpu-ci
+The third attempt cut CI by a third, but it still misses the budget by 50 to
+100 core-minutes, of which the modulator's 27 runs are 160 to 212. The row cpu-ci
 stays open in the pending list with this figure. On a 2-core machine the runs
 would not share the cores with as much else, but a wall time of about two
 hours cannot be ruled out. What is left to try is the cost of a time point
