@@ -335,9 +335,8 @@ crossings and a check of the poly resistor against temperature.
      - The tool notes said that res_xhigh_po loses its temperature
        coefficient, which ngspice-45 here keeps.
      - minor
-     - The temperature coefficient is the kit's own, and so is the bias
-       cell's spread of 19.6 to 43.7 uA; the supply current at every corner
-       is in the datasheet.
+     - The temperature coefficient is the kit's own. The supply current at
+       every corner, 19.6 uA at ss to 43.7 uA at ff, is in the datasheet.
      - modulator bench supply current at every corner
 
 Review of the planned threshold rotation, test mode and gain modes

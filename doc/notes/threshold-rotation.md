@@ -7,10 +7,11 @@ sigma of 2.8 % um divided by the square root of its area (the `AGAUSS` term of
 sky130_fd_pr__cap_mim_m3_1). The model bench reads that coefficient from the
 kit's model file and the unit's drawn size from the extracted array
 (4.07 x 4.07 um), which gives 0.688 % a unit, seven times the 0.1 % of the
-mismatch row. The kit first narrows each side by its metal-3 bias (m3_dw,
--0.025 um, and a tolerance that is zero at typical), which the bench leaves
-out: with it the unit reads 0.692 %. The same formula needs a 28 um square unit, about 1.6 pF, for
-0.1 % with unshaped errors, so the array would grow fifty-fold.
+mismatch row. The kit first shortens the width and the length each by its
+metal-3 bias (m3_dw, -0.025 um) and a corner tolerance (tol_m3, zero at
+typical), which the bench leaves out: with them the unit reads 0.692 % at tt.
+The same formula needs a 28 um square unit, about 1.6 pF, for 0.1 % with
+unshaped errors, so the array would grow fifty-fold.
 
 ## Rotation
 Data-weighted averaging can be done on the quantizer side without putting
