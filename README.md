@@ -239,7 +239,10 @@ model_agreement 1,600 s (four runs at +half scale and one near full scale at
 tt), the model bench 1,186 s (515 s of it at tt, with the kit-mismatch and
 rotation records) and the decimator flow 198 s. Runs of the same benches read
 262 core-minutes (e6d567b) and 284 (bfa2f2e), so the figure moves by up to a
-fifth between runs. The budget is still missed, and the row stays open
+fifth between runs. On an 8-core machine about 2.7 times slower a core, the
+run of commit 795c379 took 5,043 s and 639 core-minutes, and two benches
+passed their time-out of an hour while waiting for slots, which is now two
+hours. The budget is still missed, and the row stays open
 in signoff/pending with its three attempts (design note on the modulator run
 time).
 

@@ -211,4 +211,6 @@ latch that decided late would do that; the cycle was not traced.
   30 minutes, and its rows failed as not measured. Each corner's records took
   about 180 CPU s but 27 minutes, waiting for simulator slots behind the
   transistor runs, and tt adds the kit-mismatch and rotation records. The
-  bench's time-out is now 60 minutes, as for the transistor benches.
+  bench's time-out became 60 minutes, as for the transistor benches, and
+  two hours after the CI run of 795c379 on a slower machine (design note on
+  the modulator run time, time-out on a slower machine).

@@ -203,6 +203,22 @@ modulator bench (1,125 s for the three runs at tt, 890 to 1,241 s a corner or
 mismatch sample), 1,600 s in model_agreement and 1,186 s in the model bench.
 No run was repeated.
 
+## Failure: time-out on a slower machine
+The `.ci/run` of commit 795c379 ran on an 8-core machine about 2.7 times
+slower a core: a modulator run of 224 cycles took about 1,000 CPU s instead
+of 375, the modulator bench 28,025 CPU s, the decimator flow 435 s instead of
+198, and the whole of CI 5,043 s and 639 core-minutes. No run was repeated.
+The modulator's 27 runs alone then fill the eight slots for 58 minutes, and
+model_agreement's five runs (2,146 CPU s at ss and ff, the two at tt not
+printed) add about 8 more, so whichever bench holds the last of them runs
+past an hour of wall time. The model bench and model_agreement at tt were
+still running (the model after its 0.1 % mismatch seeds, model_agreement
+after its run near full scale) when
+their time-out of 60 minutes ended them, and their rows failed as not
+measured; every figure that was printed matched the run of d83868e. The
+time-out counts the wait for slots, so it cannot tell a queued bench from a
+hung one; the three command benches now have two hours, CI's own limit.
+
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
 2-core machine finishes inside 90 minutes.
