@@ -242,7 +242,8 @@ rotation records) and the decimator flow 198 s. Runs of the same benches read
 fifth between runs. On an 8-core machine about 2.7 times slower a core, the
 run of commit 795c379 took 5,043 s and 639 core-minutes, and two benches
 passed their time-out of an hour while waiting for slots, which is now two
-hours. The budget is still missed, and the row stays open
+hours; the run of 97986f3 on that machine passed in 5,225 s and 643
+core-minutes with the same figures. The budget is still missed, and the row stays open
 in signoff/pending with its three attempts (design note on the modulator run
 time).
 

@@ -218,6 +218,9 @@ their time-out of 60 minutes ended them, and their rows failed as not
 measured; every figure that was printed matched the run of d83868e. The
 time-out counts the wait for slots, so it cannot tell a queued bench from a
 hung one; the three command benches now have two hours, CI's own limit.
+The `.ci/run` of commit 97986f3 on the same machine then passed in 5,225 s
+and 643 core-minutes with the same figures; the model bench at tt took
+4,530 s of wall time for 1,200 CPU s, and model_agreement at tt 2,183 CPU s.
 
 ## Attempts at the CI budget
 The budget is 180 core-minutes for the whole of CI on 8 cores, so that a
