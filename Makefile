@@ -23,6 +23,10 @@ build/netlist/%.spice: cells/%.sch
 
 layout: $(LAYOUTS)
 
+# the quantizer places the cells of the other scripts
+build/layout/saunify_quantizer.gds: build/layout/saunify_comparator.gds build/layout/saunify_levelshift.gds \
+	build/layout/saunify_string.gds
+
 # each script draws its cell in the current folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
