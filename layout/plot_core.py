@@ -1,4 +1,4 @@
-"""PNG of the drawn quantizer core: string, one comparator with its level shifter, unit-cap array.
+"""PNG of the drawn quantizer core: the quantizer row with its string, and the unit-cap array.
 
 Run with `klayout -zz -r layout/plot_core.py -rd out=doc/img/quantizer_core.png` after `make layout`.
 """
@@ -8,14 +8,14 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-COLUMNS = [["saunify_string"], ["saunify_comparator", "saunify_levelshift"], ["saunify_unitcaps"]]
+COLUMNS = [["saunify_quantizer"], ["saunify_unitcaps"]]
 GAP_UM = 10.0
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 target = globals().get("out", os.path.join(root, "doc/img/quantizer_core.png"))
 
-# columns side by side, the level shifter stacked on its comparator
+# columns side by side
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("quantizer_core")
@@ -45,5 +45,5 @@ if os.path.exists(properties):
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(target), exist_ok=True)
-view.save_image(target, 1600, 600)
+view.save_image(target, 1600, 330)
 print(f"wrote {target}")

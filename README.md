@@ -40,25 +40,51 @@ one. Every coefficient is a ratio of the same MIM unit Cu (4.07 um square,
 
 ## Quantizer core
 
-The string, the comparator with its level shifter and the unit-cap array of
-integrator 1 are drawn in Magic, one Tcl script a cell in layout/, and
-simulated from their extracted netlists (capacitance only) in every bench.
+The quantizer row (the string, 15 comparators and their level shifters) and the
+unit-cap array of integrator 1 are drawn in Magic, one Tcl script a cell in
+layout/; layout/saunify_quantizer.tcl places the cells of the other scripts
+and draws only the wiring between them. The comparator, level shifter, string
+and array are simulated from their extracted netlists (capacitance only) in
+every bench; the modulator does not yet simulate the row's own extraction
+(signoff/pending).
 
 ![drawn quantizer core](doc/img/quantizer_core.png)
 
-From left: the threshold string (14 matched units with dummies, the two end
-resistors as single devices above them), one comparator with its level shifter
-on top, and the common-centroid array of Cs1 and the 15 Cu1 of each side inside
-a ring of dummies. The comparator and level shifter are drawn to abut in a row
-of 15, which is not assembled yet. The picture is made by
-`make core-png` (layout/plot_core.py in KLayout).
+From left: the quantizer row, 15 slices of a comparator with its level shifter
+on top, the threshold string below it turned so that its taps face the
+comparators, and the common-centroid array of Cs1 and the 15 Cu1 of each side.
+The picture is made by `make core-png` (layout/plot_core.py in KLayout).
 
-| cell | size | extracted wiring (CI run) | notes |
+| cell | size | extracted wiring | notes |
 |---|---|---|---|
+| saunify_quantizer | 320.8 x 80.25 um | table below | design note on the quantizer row layout |
 | saunify_string | 59.1 x 20.5 um | 47 fF | design note on the unit-cap and string layout |
 | saunify_comparator | 21.0 x 40.8 um | 176 fF | design note on the comparator layout |
 | saunify_levelshift | 21.0 x 8.25 um | 27 fF | design note on the level shifter layout |
 | saunify_unitcaps | 122 x 63 um | 903 fF | design note on the unit-cap and string layout; LPi and LNi loads equal within 0.005 fF |
+
+Wiring of the drawn row per net class, every capacitor counted on both its
+nets, from `signoff extract signoff/saunify_quantizer.toml saunify_quantizer`
+at commit 58a6828 and `python3 layout/quantizer_wiring.py`:
+
+| net class | nets | total | largest net |
+|---|---|---|---|
+| latch outputs LP | 15 | 299.4 fF | 19.99 fF |
+| latch outputs LN | 15 | 298.7 fF | 19.97 fF |
+| string taps T7 to T21 | 15 | 787.3 fF | 140.9 fF (T15, with VCML) |
+| VREF | 1 | 795.5 fF | 795.5 fF |
+| clocks | 7 | 750.2 fF | 263.3 fF (STB) |
+| inputs INP, INN | 2 | 187.0 fF | 98.4 fF |
+| decisions D | 15 | 42.6 fF | 2.84 fF |
+
+The row is judged by `signoff run signoff/saunify_quantizer.toml` (DRC in
+Magic and the kit's KLayout deck, LVS, extraction, the planted fault of two
+crossed tap risers, and the row latch_settle_row, still open: see
+signoff/pending and the design note on the quantizer row layout).
+
+LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
+latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
+19.9 fF (6.12 fF of it between the two).
 
 ## Results
 
