@@ -79,6 +79,11 @@ The riser of T7 ended at 0.2 um under the drop of T15 to comparator 8, 0.57 um
 to one side: metal3 spacing (m3.2, 0.3 um) failed in both decks. An empty slot
 under T15 parts them.
 
+## Failure: VCML open
+In the same cut T15's riser in the margin had a via2 only at the VCML end, so
+its channel track never reached it. LVS found the 30 top-plate switches of the
+row on a net of their own, apart from T15. The riser now has a via at both ends.
+
 ## Open: latch 14 in the row
 `signoff sim signoff/saunify_quantizer.toml quantizer_settle --corner ss` runs
 the whole row with the extracted unit-cap array, the input 0.5 mV above and
