@@ -91,7 +91,11 @@ then below latch 14's threshold (T21 - T7 as the string holds it), so that
 latch 14 regenerates slowest while all 15 draw on the VREF rail. In the row,
 latch 14 decided high both times, where the lone extracted comparator of the
 latch settling bench follows the same input. The bench prints no settle figure
-then, and the row stays open (signoff/pending). Two causes are not yet told
+then, and the row stays open (signoff/pending). Over all 15 latches and both
+reads, the largest distance of an output from its rail was 0.090 mV (latch 6,
+LN), so the rail and the array do not slow the row; that figure is not the
+row's, since latch 14 did not regenerate from a 1 mV input (`signoff run
+signoff/saunify_quantizer.toml` on a clean clone of commit d514764). Two causes are not yet told
 apart: the other 14 comparators kick the shared taps at the strobe (the datasheet,
 section Model against transistors, gives tap pairs 16 to 24 mV low there), or the drawn row gives
 latch 14 an offset of more than 0.5 mV.
