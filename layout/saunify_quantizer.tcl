@@ -86,7 +86,7 @@ for {set k 0} {$k < $N} {incr k} {
 set xmid [xc 7]
 set X0S [expr {$xmid - 15.115}]
 place saunify_string XSTR $X0S 0 1
-# string tap of unit i and its tap number; the tap pins end at the top edge
+# x of the string tap below unit i (T(21 - i)); the tap pins end at the top edge
 proc xtap {i} {return [expr {$::X0S + 0.215 + 1.27 + 1.89 * $i + 0.4}]}
 
 # ---------------------------------------------------------------- seam
