@@ -6,7 +6,7 @@ S {}
 E {}
 T {Cs1 = 28.125 Cu a side, so that 15 Cu x VREF/2 = Cs1 x 0.4 V} 0 -500 0 0 0.2 0.2 {}
 T {Cu/8: 1.34 x 1.345 um, model within 0.1 % of Cu/8 at tt (kit minimum capm width 1 um)} 0 -470 0 0 0.2 0.2 {}
-T {dummies: ring of the drawn array and one unit a side inside it, both plates on AVSS} 0 -440 0 0 0.2 0.2 {}
+T {dummies: ring of the drawn array, both plates on AVSS; one unit a side inside it, both plates on TP or TN} 0 -440 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=TP}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=BP}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=TN}
@@ -432,9 +432,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CD40 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 970 0 1 {name=l255 lab=AVSS}
 C {lab_pin.sym} 1800 1030 0 1 {name=l256 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1000 0 0 {name=CD41 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 970 0 1 {name=l257 lab=AVSS}
-C {lab_pin.sym} 1900 1030 0 1 {name=l258 lab=AVSS}
+C {lab_pin.sym} 1900 970 0 1 {name=l257 lab=TP}
+C {lab_pin.sym} 1900 1030 0 1 {name=l258 lab=TP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=CD42 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 1 {name=l259 lab=AVSS}
-C {lab_pin.sym} 2000 1030 0 1 {name=l260 lab=AVSS}
+C {lab_pin.sym} 2000 970 0 1 {name=l259 lab=TN}
+C {lab_pin.sym} 2000 1030 0 1 {name=l260 lab=TN}
 T {dummies} 0 740 0 0 0.2 0.2 {}

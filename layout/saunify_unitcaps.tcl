@@ -2,17 +2,21 @@
 
 # inner array, top row first: S = Cs1 unit, k = Cu1 unit driven by latch k,
 # X = dummy. N rows are P rows turned through 180 degrees about the centre,
-# so a linear gradient cancels in every differential ratio.
-set side {N P P N P N N P}
+# so a linear gradient cancels in every differential ratio. Rows alternate
+# P and N, and no Cu1 unit sits in an outer row or at a row end, so each has
+# Cs1 or Cu1 of its own side left and right and of the other side above,
+# below and on the diagonals. The channel beside each X holds one latch
+# track only. On each side the centroids of Cs1 and Cu1 are 0.07 um apart.
+set side {P N P N P N P N}
 set map {
-    {S  6 S 12 S S S  9 S  2 S}
-    {5  S S  S S 7 S  S S 10 S}
-    {X  S 11 S 1 S 4  S 14 S 3}
-    {S  S S  0 S S 8  S 13 S S}
-    {S  S 13 S 8 S S  0 S  S S}
-    {3  S 14 S 4 S 1  S 11 S X}
-    {S 10 S  S S 7 S  S S  S 5}
-    {S  2 S  9 S S S 12 S  6 S}
+    { S  S  S  S  S  S  S  S  S  S  X}
+    { S  S  S  S  S  S  S  S  S  S  S}
+    { S  6 12  2  S  9  4 10  0  S  S}
+    { S  8  5 14  3  7  S 11  1 13  S}
+    { S 13  1 11  S  7  3 14  5  8  S}
+    { S  S  0 10  4  9  S  2 12  6  S}
+    { S  S  S  S  S  S  S  S  S  S  S}
+    { X  S  S  S  S  S  S  S  S  S  S}
 }
 
 # unit 4.07 um square as in the schematic; Cu/8 is 1.34 x 1.345 um, under the
@@ -24,6 +28,12 @@ set c8l 1.345
 set gy 1.80
 # column gap: seven met2 track slots, and unrelated met3 1.35 um from capm (capm.11)
 set gx 4.70
+# met2 track slots in a column channel: first at slot0 from the left unit, slotp apart
+set slot0 0.4
+set slotp 0.6
+# bottom-plate stubs reach only the three slots of their own side, so each
+# latch track lies under the stubs of its own side's rows and of no other
+set stubl [expr {$slot0 + 2*$slotp + 0.35}]
 set px [expr {$cu + $gx}]
 set py [expr {$cu + $gy}]
 set nr 10
@@ -61,7 +71,13 @@ for {set i 0} {$i < 8} {incr i} {
         if {$t eq "S"} {
             set top($r,$c) T$s
             set bot($r,$c) B$s
-        } elseif {$t ne "X"} {
+        } elseif {$t eq "X"} {
+            # both plates on T: the latch tracks in the channel beside it
+            # then pass a T plate, as beside any Cs1 unit (on AVSS those
+            # elements read 0.01 % low)
+            set top($r,$c) T$s
+            set bot($r,$c) T$s
+        } else {
             set top($r,$c) D$s
             set bot($r,$c) L$s$t
         }
@@ -101,24 +117,25 @@ set trk(DN) [list [expr {$xr + 5.9}] [expr {$xr + 6.5}]]
 
 # bottom-plate stub side, +1 right, -1 left: P units into the channel on
 # their right, N units into the one on their left, so that every N unit is
-# routed as its P image turned through 180 degrees. Dummies go to the AVSS
-# met4 beside them: outward in the ring columns, under the ring bar in the
-# ring rows, under the join strip for the inner two.
+# routed as its P image turned through 180 degrees. Ring dummies go to the
+# AVSS met4 beside them: outward in the ring columns, under the ring bar in
+# the ring rows.
 proc stubside {r c} {
     global kind bot rside
     if {$c == 0}  { return [expr {$kind($r,$c) eq "eighth" ? 1 : -1}] }
     if {$c == 12} { return [expr {$kind($r,$c) eq "eighth" ? -1 : 1}] }
     if {$r == 0} { return -1 }
     if {$r == 9} { return 1 }
-    if {$bot($r,$c) eq "AVSS"} { return [expr {$c == 1 ? -1 : 1}] }
     return [expr {$rside($r) eq "P" ? 1 : -1}]
 }
 
-# bottom-plate buses under the array, pins further down
+# bottom-plate buses under the array, BP and BN between two AVSS buses so
+# that both see the same neighbours; pins further down
 set ybus(AVSS) {-2.0 -1.4}
 set ybus(BP) {-3.0 -2.4}
 set ybus(BN) {-4.0 -3.4}
-set ypin -5.5
+set ybus(AVSS2) {-5.0 -4.4}
+set ypin -6.5
 
 # units
 for {set r 0} {$r < $nr} {incr r} {
@@ -141,8 +158,8 @@ for {set r 0} {$r < $nr} {incr r} {
         # bottom-plate stub, the same length for every active unit
         set yc [expr {$y + $cu/2}]
         set s [stubside $r $c]
-        if {$bot($r,$c) eq "AVSS"} {
-            # dummy: short stub, via3 up to the AVSS met4 over it
+        if {$bot($r,$c) eq $top($r,$c)} {
+            # dummy: short stub, via3 up to the met4 of its top plate
             if {$s > 0} {
                 set xa [expr {$x2+0.1}]; set xb [expr {$x2+1.1}]; set xv [expr {$xb-0.39}]
             } else {
@@ -151,9 +168,9 @@ for {set r 0} {$r < $nr} {incr r} {
             rect m3 $xa [expr {$yc-0.3}] $xb [expr {$yc+0.3}]
             rect via3 $xv [expr {$yc-0.16}] [expr {$xv+0.32}] [expr {$yc+0.16}]
         } elseif {$s > 0} {
-            rect m3 [expr {$x2+0.1}] [expr {$yc-0.3}] [expr {$x + $px - 1.35}] [expr {$yc+0.3}]
+            rect m3 [expr {$x2+0.1}] [expr {$yc-0.3}] [expr {$x + $cu + $stubl}] [expr {$yc+0.3}]
         } else {
-            rect m3 [expr {$x - $gx + 1.35}] [expr {$yc-0.3}] [expr {$x1-0.1}] [expr {$yc+0.3}]
+            rect m3 [expr {$x - $stubl}] [expr {$yc-0.3}] [expr {$x1-0.1}] [expr {$yc+0.3}]
         }
     }
 }
@@ -246,12 +263,15 @@ for {set r 0} {$r < $nr} {incr r} {
         via4pad $xm5r $yc
     }
 }
-# inner dummies join the ring unit beside them
-foreach {r c} {6 1 3 11} {
+# inner dummies: top-plate met4 out over the via3 on their bottom-plate stub
+foreach {r c} {1 1 8 11} {
     set yc [expr {$r*$py + $cu/2}]
-    set xa [expr {min($c, $c == 1 ? 0 : 12)*$px + $xc0}]
-    set xb [expr {max($c, $c == 1 ? 0 : 12)*$px + $xc0}]
-    rect m4 $xa [expr {$yc-0.3}] $xb [expr {$yc+0.3}]
+    set x [expr {$c*$px}]
+    if {[stubside $r $c] > 0} {
+        rect m4 [expr {$x + $cu - 0.5}] [expr {$yc-0.3}] [expr {$x + $cu + 1.1}] [expr {$yc+0.3}]
+    } else {
+        rect m4 [expr {$x - 1.1}] [expr {$yc-0.3}] [expr {$x + 0.5}] [expr {$yc+0.3}]
+    }
 }
 
 # bottom-plate tracks on met2, seven slots a channel: 0 to 2 take the P nets
@@ -260,8 +280,6 @@ foreach {r c} {6 1 3 11} {
 # track turned through 180 degrees, with the same neighbours, so both outputs
 # of a latch see the same load. Every track runs the full height and down to
 # the pins, so all cross the same met4 and buses.
-set slot0 0.4
-set slotp 0.6
 set ytop [expr {($nr-1)*$py + $cu + 0.2}]
 for {set k 0} {$k < $nc - 1} {incr k} {
     foreach g {P N} {
@@ -275,7 +293,7 @@ for {set k 0} {$k < $nc - 1} {incr k} {
         set bnet ""
         foreach r $rows {
             set n $bot($r,$c)
-            if {$n eq "AVSS" || [stubside $r $c] != $dir} continue
+            if {$n eq $top($r,$c) || [stubside $r $c] != $dir} continue
             if {[lsearch $nets $n] >= 0} continue
             if {[string index $n 0] eq "B"} {
                 set bnet $n
@@ -307,22 +325,25 @@ for {set k 0} {$k < $nc - 1} {incr k} {
     }
 }
 
-# buses across every channel, so each latch track crosses all three; AVSS
-# also reaches both met5 bars
+# buses across every channel, so each latch track crosses all four; both
+# AVSS buses reach both met5 bars
 set xbus(BP) [list [expr {$cu + $slot0 - 0.1}] [expr {11*$px + $cu + $slot0 + 6*$slotp + 0.4}]]
 set xbus(BN) $xbus(BP)
 set xbus(AVSS) [list [expr {[lindex $m5l 0] - 0.1}] [expr {[lindex $m5r 1] + 0.1}]]
-foreach n {AVSS BP BN} {
+set xbus(AVSS2) $xbus(AVSS)
+foreach {n label} {AVSS AVSS BP BP BN BN AVSS2 AVSS} {
     lassign $ybus($n) b1 b2
     lassign $xbus($n) x1 x2
     rect m3 $x1 $b1 $x2 $b2
-    pin $n m3 $x1 $b1 $x2 $b2
+    pin $label m3 $x1 $b1 $x2 $b2
 }
-lassign $ybus(AVSS) b1 b2
-foreach xm [list $xm5l $xm5r] {
-    via4pad $xm [expr {($b1+$b2)/2}]
-    rect via3 [expr {$xm-0.5}] [expr {$b1+0.14}] [expr {$xm-0.18}] [expr {$b1+0.46}]
-    rect via3 [expr {$xm+0.18}] [expr {$b1+0.14}] [expr {$xm+0.5}] [expr {$b1+0.46}]
+foreach n {AVSS AVSS2} {
+    lassign $ybus($n) b1 b2
+    foreach xm [list $xm5l $xm5r] {
+        via4pad $xm [expr {($b1+$b2)/2}]
+        rect via3 [expr {$xm-0.5}] [expr {$b1+0.14}] [expr {$xm-0.18}] [expr {$b1+0.46}]
+        rect via3 [expr {$xm+0.18}] [expr {$b1+0.14}] [expr {$xm+0.5}] [expr {$b1+0.46}]
+    }
 }
 set ym5a [expr {($b1+$b2)/2 - 0.8}]
 set ym5b [expr {9*$py + $cu/2 + 0.8}]

@@ -95,6 +95,14 @@ def cmfb_caps(env):
     return groups
 
 
+def current_sum(signs):
+    """ngspice expression for the signed sum of the currents through the meters."""
+    text = ""
+    for name, sign in signs.items():
+        text += f"{' - ' if sign < 0 else ' + ' if text else ''}i({name})"
+    return text
+
+
 def caps_deck(env):
     lines = ["* each capacitor group between a driven node and a grounded meter"]
     meters = {}
@@ -103,24 +111,26 @@ def caps_deck(env):
             lines.append(f"x{key}_{number} a_{key} b_{key} {MIM} {size}")
         lines.append(f"va_{key} a_{key} 0 dc 0 ac 1")
         lines.append(f"vb_{key} b_{key} 0 dc 0")
-        meters[key] = f"vb_{key}"
+        meters[key] = {f"vb_{key}": 1}
 
-    # one array a terminal, so that each current is one capacitor's
+    # one array a driven terminal: a DAC element is the charge that its latch
+    # output puts on its own side's top plates, less that on the other side's
     ports = ["TP", "BP", "TN", "BN", "DP", "DN"] + [f"LP{bit}" for bit in range(LEVELS)] \
         + [f"LN{bit}" for bit in range(LEVELS)]
-    driven = {"cs1p": ("BP", "TP"), "cs1n": ("BN", "TN")}
+    driven = {"cs1p": ("BP", {"TP": 1}), "cs1n": ("BN", {"TN": 1})}
     for bit in range(LEVELS):
-        driven[f"cu1p_{bit}"] = (f"LP{bit}", "DP")
-        driven[f"cu1n_{bit}"] = (f"LN{bit}", "DN")
+        driven[f"cu1p_{bit}"] = (f"LP{bit}", {"DP": 1, "TP": 1, "DN": -1, "TN": -1})
+        driven[f"cu1n_{bit}"] = (f"LN{bit}", {"DN": 1, "TN": 1, "DP": -1, "TP": -1})
     lines.append("* drawn array of integrator 1")
-    for key, (source, sink) in driven.items():
+    for key, (source, sinks) in driven.items():
         nodes = []
         for port in ports:
-            nodes.append(f"a_{key}" if port == source else f"b_{key}" if port == sink else "0")
+            nodes.append(f"a_{key}" if port == source else f"b_{key}_{port.lower()}" if port in sinks else "0")
         lines.append(f"xarr_{key} {' '.join(nodes)} 0 saunify_unitcaps")
         lines.append(f"va_{key} a_{key} 0 dc 0 ac 1")
-        lines.append(f"vb_{key} b_{key} 0 dc 0")
-        meters[key] = f"vb_{key}"
+        for port in sinks:
+            lines.append(f"vb_{key}_{port.lower()} b_{key}_{port.lower()} 0 dc 0")
+        meters[key] = {f"vb_{key}_{port.lower()}": sign for port, sign in sinks.items()}
 
     # CMFB sense and refresh caps of each OTA, as netlisted
     for key, sizes in cmfb_caps(env).items():
@@ -128,7 +138,7 @@ def caps_deck(env):
             lines.append(f"x{key}_{number} a_{key} b_{key} {MIM} {size}")
         lines.append(f"va_{key} a_{key} 0 dc 0 ac 1")
         lines.append(f"vb_{key} b_{key} 0 dc 0")
-        meters[key] = f"vb_{key}"
+        meters[key] = {f"vb_{key}": 1}
 
     lines.append("* threshold string")
     taps = " ".join(f"t{tap}" for tap in range(7, 22))
@@ -140,8 +150,8 @@ def caps_deck(env):
         lines.append(f"let tap = v(t{tap})")
         lines.append(f'echo "tap_{tap} = $&tap"')
     lines.append(f"ac lin 1 {AC_HZ} {AC_HZ}")
-    for key, meter in meters.items():
-        lines.append(f"let c = mag(i({meter})) / (2 * pi * {AC_HZ})")
+    for key, signs in meters.items():
+        lines.append(f"let c = mag({current_sum(signs)}) / (2 * pi * {AC_HZ})")
         lines.append(f'echo "{key} = $&c"')
     lines.append(".endc")
     lines.append(".end")

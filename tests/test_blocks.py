@@ -163,3 +163,35 @@ def test_kit_mim_coefficient_fails_on_another_form(tmp_path):
         blocks.kit_mim_coefficient(root)
     with pytest.raises(MeasurementError):
         blocks.kit_mim_coefficient(tmp_path / "nokit")
+
+
+def array_nodes(deck, key):
+    """Port of the drawn array to node, for the instance that measures one capacitor group."""
+    ports = ["TP", "BP", "TN", "BN", "DP", "DN"] + [f"LP{bit}" for bit in range(blocks.LEVELS)] \
+        + [f"LN{bit}" for bit in range(blocks.LEVELS)] + ["AVSS"]
+    line = next(line for line in deck.splitlines() if line.startswith(f"xarr_{key} "))
+    return dict(zip(ports, line.split()[1:-1]))
+
+
+def test_dac_element_is_the_charge_on_both_sides_top_plates(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    deck = blocks.caps_deck({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist)})
+    for key, latch, own, other in (("cu1p_3", "LP3", "P", "N"), ("cu1n_3", "LN3", "N", "P")):
+        nodes = array_nodes(deck, key)
+        assert nodes[latch] == f"a_{key}"
+        metered = {port for port, node in nodes.items() if node.startswith("b_")}
+        assert metered == {"DP", "TP", "DN", "TN"}
+        assert all(node == "0" for port, node in nodes.items() if port not in metered | {latch})
+        plus = f"i(vb_{key}_d{own.lower()}) + i(vb_{key}_t{own.lower()})"
+        minus = f"- i(vb_{key}_d{other.lower()}) - i(vb_{key}_t{other.lower()})"
+        assert f"let c = mag({plus} {minus}) / (2 * pi * {blocks.AC_HZ})" in deck
+    # Cs1 stays the charge from its bottom plates onto its own top plates
+    nodes = array_nodes(deck, "cs1p")
+    assert (nodes["BP"], nodes["TP"]) == ("a_cs1p", "b_cs1p_tp")
+    assert f"let c = mag(i(vb_cs1p_tp)) / (2 * pi * {blocks.AC_HZ})" in deck
+
+
+def test_current_sum_signs():
+    assert blocks.current_sum({"va": 1}) == "i(va)"
+    assert blocks.current_sum({"va": 1, "vb": -1, "vc": 1}) == "i(va) - i(vb) + i(vc)"
