@@ -113,11 +113,12 @@ def caps_deck(env):
         lines.append(f"vb_{key} b_{key} 0 dc 0")
         meters[key] = {f"vb_{key}": 1}
 
-    # one array a driven terminal: a DAC element is the charge that its latch
-    # output puts on its own side's top plates, less that on the other side's
+    # one array a driven terminal: Cs1 or a DAC element is the charge that its
+    # bottom plate puts on its own side's top plates, less that on the other side's
     ports = ["TP", "BP", "TN", "BN", "DP", "DN"] + [f"LP{bit}" for bit in range(LEVELS)] \
         + [f"LN{bit}" for bit in range(LEVELS)]
-    driven = {"cs1p": ("BP", {"TP": 1}), "cs1n": ("BN", {"TN": 1})}
+    driven = {"cs1p": ("BP", {"TP": 1, "DP": 1, "TN": -1, "DN": -1}),
+              "cs1n": ("BN", {"TN": 1, "DN": 1, "TP": -1, "DP": -1})}
     for bit in range(LEVELS):
         driven[f"cu1p_{bit}"] = (f"LP{bit}", {"DP": 1, "TP": 1, "DN": -1, "TN": -1})
         driven[f"cu1n_{bit}"] = (f"LN{bit}", {"DN": 1, "TN": 1, "DP": -1, "TP": -1})

@@ -173,7 +173,7 @@ def array_nodes(deck, key):
     return dict(zip(ports, line.split()[1:-1]))
 
 
-def test_dac_element_is_the_charge_on_both_sides_top_plates(tmp_path):
+def test_dac_element_and_cs1_are_the_charge_on_both_sides_top_plates(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     deck = blocks.caps_deck({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist)})
@@ -186,10 +186,14 @@ def test_dac_element_is_the_charge_on_both_sides_top_plates(tmp_path):
         plus = f"i(vb_{key}_d{own.lower()}) + i(vb_{key}_t{own.lower()})"
         minus = f"- i(vb_{key}_d{other.lower()}) - i(vb_{key}_t{other.lower()})"
         assert f"let c = mag({plus} {minus}) / (2 * pi * {blocks.AC_HZ})" in deck
-    # Cs1 stays the charge from its bottom plates onto its own top plates
-    nodes = array_nodes(deck, "cs1p")
-    assert (nodes["BP"], nodes["TP"]) == ("a_cs1p", "b_cs1p_tp")
-    assert f"let c = mag(i(vb_cs1p_tp)) / (2 * pi * {blocks.AC_HZ})" in deck
+    # Cs1 is counted the same way, from its bottom plates
+    for key, bottom, own, other in (("cs1p", "BP", "p", "n"), ("cs1n", "BN", "n", "p")):
+        nodes = array_nodes(deck, key)
+        assert nodes[bottom] == f"a_{key}"
+        assert {port for port, node in nodes.items() if node.startswith("b_")} == {"DP", "TP", "DN", "TN"}
+        plus = f"i(vb_{key}_t{own}) + i(vb_{key}_d{own})"
+        minus = f"- i(vb_{key}_t{other}) - i(vb_{key}_d{other})"
+        assert f"let c = mag({plus} {minus}) / (2 * pi * {blocks.AC_HZ})" in deck
 
 
 def test_current_sum_signs():

@@ -30,7 +30,8 @@ area; the layout before this one gave 0.45 um.
 A DAC element is the charge that its latch output puts on the top plates of
 its own side, TP and DP, less the charge on those of the other side, TN and DN,
 for each volt. The model bench reads each element so (cu1p_k and cu1n_k of its
-capacitor run). Cs1 is still read as the charge from BP onto TP alone.
+capacitor run), and Cs1 the same way from BP or BN, since the charge on DP
+reaches the same summing node as that on TP.
 
 Top plates connect on met4 to a track in the channel above or below the row.
 Each row uses one track of each of its two nets, so no stub crosses another net.
