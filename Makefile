@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/saunify_*.tcl))
 # drawn cells simulated from their merged extraction (extracted = in signoff/saunify.toml)
-MERGED := build/extracted_merged/saunify_comparator.spice
+MERGED := build/extracted_merged/saunify_comparator.spice build/extracted_merged/saunify_quantizer.spice
 
 .PHONY: all netlist layout extracted clean
 
@@ -40,6 +40,11 @@ extracted: $(MERGED)
 .PRECIOUS: build/extracted/%.spice
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
 	signoff extract signoff/saunify_quantizer_core.toml $*
+
+# the row is judged in its own configuration, with its SPICE schematic
+build/extracted/saunify_quantizer.spice: build/layout/saunify_quantizer.gds cells/saunify_quantizer.spice \
+	build/netlist/saunify_comparator.spice build/netlist/saunify_levelshift.spice build/netlist/saunify_string.spice
+	signoff extract signoff/saunify_quantizer.toml saunify_quantizer
 
 # parallel fingers merged and shorted dummies dropped, for shorter transients
 build/extracted_merged/%.spice: build/extracted/%.spice layout/merge_extracted.py

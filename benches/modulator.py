@@ -34,7 +34,7 @@ OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
-ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_quantizer", "saunify_modulator"]
+ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_modulator"]
 DECK = """* saunify modulator, mean code at {vin} V
 .include {header}
 .include {netlist}

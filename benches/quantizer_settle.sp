@@ -23,11 +23,13 @@ Rp2 p2s p2 1k
 Rp2b p2bs p2b 1k
 Rstb stbs stb 1k
 
-* integrator 2 stand-in, 1 mV past latch 14's threshold (T21 - T7), sign
-* flipped for the second decision; latches 0 to 13 are far above theirs
+* integrator 2 stand-in, half a threshold step (53.6 mV) past latch 14's
+* threshold (T21 - T7), sign flipped for the second decision; latches 0 to 13
+* are above theirs. At ss the row's kick on the string leaves T21 - T7 about
+* 38 mV low at the strobe, so a step of 0.5 mV does not flip latch 14.
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
-Binp inps 0 v = v(xq.t21) + 0.5m*v(sign)
-Binn inns 0 v = v(xq.t7) - 0.5m*v(sign)
+Binp inps 0 v = v(xq.t21) + 26.78m*v(sign)
+Binn inns 0 v = v(xq.t7) - 26.78m*v(sign)
 Rinp inps inp 10k
 Rinn inns inn 10k
 

@@ -46,36 +46,36 @@ CWO2P O2P AVSS 60f
 CWO2N O2N AVSS 60f
 CWVCM VCM AVSS 100f
 
-* wire load estimates, latch outputs to both DAC arrays (the quantizer's own
-* wiring is drawn, but it is not yet simulated from its extraction)
-CWLP0 LP0 AVSS 30f
-CWLN0 LN0 AVSS 30f
-CWLP1 LP1 AVSS 30f
-CWLN1 LN1 AVSS 30f
-CWLP2 LP2 AVSS 30f
-CWLN2 LN2 AVSS 30f
-CWLP3 LP3 AVSS 30f
-CWLN3 LN3 AVSS 30f
-CWLP4 LP4 AVSS 30f
-CWLN4 LN4 AVSS 30f
-CWLP5 LP5 AVSS 30f
-CWLN5 LN5 AVSS 30f
-CWLP6 LP6 AVSS 30f
-CWLN6 LN6 AVSS 30f
-CWLP7 LP7 AVSS 30f
-CWLN7 LN7 AVSS 30f
-CWLP8 LP8 AVSS 30f
-CWLN8 LN8 AVSS 30f
-CWLP9 LP9 AVSS 30f
-CWLN9 LN9 AVSS 30f
-CWLP10 LP10 AVSS 30f
-CWLN10 LN10 AVSS 30f
-CWLP11 LP11 AVSS 30f
-CWLN11 LN11 AVSS 30f
-CWLP12 LP12 AVSS 30f
-CWLN12 LN12 AVSS 30f
-CWLP13 LP13 AVSS 30f
-CWLN13 LN13 AVSS 30f
-CWLP14 LP14 AVSS 30f
-CWLN14 LN14 AVSS 30f
+* wire load estimates, latch outputs from the row's edge to both DAC arrays
+* (top-level route, not drawn; the row's own wiring is in its extraction)
+CWLP0 LP0 AVSS 10f
+CWLN0 LN0 AVSS 10f
+CWLP1 LP1 AVSS 10f
+CWLN1 LN1 AVSS 10f
+CWLP2 LP2 AVSS 10f
+CWLN2 LN2 AVSS 10f
+CWLP3 LP3 AVSS 10f
+CWLN3 LN3 AVSS 10f
+CWLP4 LP4 AVSS 10f
+CWLN4 LN4 AVSS 10f
+CWLP5 LP5 AVSS 10f
+CWLN5 LN5 AVSS 10f
+CWLP6 LP6 AVSS 10f
+CWLN6 LN6 AVSS 10f
+CWLP7 LP7 AVSS 10f
+CWLN7 LN7 AVSS 10f
+CWLP8 LP8 AVSS 10f
+CWLN8 LN8 AVSS 10f
+CWLP9 LP9 AVSS 10f
+CWLN9 LN9 AVSS 10f
+CWLP10 LP10 AVSS 10f
+CWLN10 LN10 AVSS 10f
+CWLP11 LP11 AVSS 10f
+CWLN11 LN11 AVSS 10f
+CWLP12 LP12 AVSS 10f
+CWLN12 LN12 AVSS 10f
+CWLP13 LP13 AVSS 10f
+CWLN13 LN13 AVSS 10f
+CWLP14 LP14 AVSS 10f
+CWLN14 LN14 AVSS 10f
 .ends saunify_modulator

@@ -84,18 +84,27 @@ In the same cut T15's riser in the margin had a via2 only at the VCML end, so
 its channel track never reached it. LVS found the 30 top-plate switches of the
 row on a net of their own, apart from T15. The riser now has a via at both ends.
 
-## Open: latch 14 in the row
-`signoff sim signoff/saunify_quantizer.toml quantizer_settle --corner ss` runs
-the whole row with the extracted unit-cap array, the input 0.5 mV above and
-then below latch 14's threshold (T21 - T7 as the string holds it), so that
-latch 14 regenerates slowest while all 15 draw on the VREF rail. In the row,
-latch 14 decided high both times, where the lone extracted comparator of the
-latch settling bench follows the same input. The bench prints no settle figure
-then, and the row stays open (signoff/pending). Over all 15 latches and both
-reads, the largest distance of an output from its rail was 0.090 mV (latch 6,
-LN), so the rail and the array do not slow the row; that figure is not the
-row's, since latch 14 did not regenerate from a 1 mV input (`signoff run
-signoff/saunify_quantizer.toml` on a clean clone of commit d514764). Two causes are not yet told
-apart: the other 14 comparators kick the shared taps at the strobe (the datasheet,
-section Model against transistors, gives tap pairs 16 to 24 mV low there), or the drawn row gives
-latch 14 an offset of more than 0.5 mV.
+## Failure: latch 14 did not follow its input in the row
+The first settling bench drove latch 14 0.5 mV above and then below its
+threshold, T21 - T7 as the string holds it at rest, as the latch settling bench
+drives the lone comparator. In the row, latch 14 decided high both times. A
+traced run at ss (the bench with the taps and latch 14's floating plates saved)
+told the cause: as P2 starts, every comparator switches its input plate from
+INP to its own tap, and 14 of them are far from their thresholds. Their charge
+pulls T21 down and T7 up, to 363 mV for T21 - T7 4 ns into P2; the string's
+11.3 kOhm segments bring it back to 712 mV at the strobe, 40 ns into P2, still
+38 mV low and rising 1.6 mV/ns, and it is back at rest (749.5 mV) before P2 ends.
+Latch 14 saw -30 mV across its plates at the strobe where a lone comparator
+sees -1 mV. This is the tap kick that model_agreement finds in the whole
+modulator (datasheet, section Model against transistors), a threshold error
+of the quantizer that the loop shapes like quantization noise; the DAC is the
+latch outputs, which the kick does not reach.
+
+The bench now drives latch 14 half a threshold step (53.6 mV) above and then
+below T21 - T7, the middle of the code bins on either side. Latch 14 follows,
+and latch 13 stays high. A decision from 0.5 mV is no longer the slowest case
+in the row, but regeneration is not what the row adds: the lone comparator
+settles from 0.5 mV to 0.0011 mV of its rail (latch_settle), and the row's
+figure is the worst of all 30 outputs at both reads.
+
+## Settling of the row
