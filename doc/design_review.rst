@@ -197,10 +197,10 @@ deck alone and side by side. Rows marked open are not covered yet.
        20 seeds read 52.5 dB worst and 60.9 dB median.
      - major
      - The model bench reads the kit's coefficient and the drawn unit size
-       and prints 20 seeds at that sigma (0.688 %): 55.93 dB worst and
-       64.80 dB median at tt, where 0.1 % would need a 28 um unit. Rotating
+       and prints 20 seeds at that sigma (0.688 %): 56.26 dB worst and
+       65.16 dB median at tt, where 0.1 % would need a 28 um unit. Rotating
        the thresholds among the latches (data-weighted averaging on the
-       quantizer side) gave 86.31 dB worst on the model; the transistor
+       quantizer side) gave 86.44 dB worst on the model; the transistor
        step is not taken (design note on threshold rotation).
      - model bench at tt: sndr_kit_mismatch and sndr_kit_rotation figures
    * - 18
@@ -223,7 +223,7 @@ deck alone and side by side. Rows marked open are not covered yet.
        at a time, with the codes that differ, at +half scale at every
        corner and near full scale at tt. One cycle at a time, the cycles
        with equal codes step both integrators within 0.5 mV of the
-       transistors at tt and ss. The codes that differ (20 to 39 of 200)
+       transistors at tt and ss. The codes that differ (26 to 45 of 200)
        come from the string's tap pairs, which are 16 to 24 mV below their
        resting values at the strobe in a traced run, and which the model
        does not have yet (design note on the real-number model).
@@ -232,24 +232,33 @@ deck alone and side by side. Rows marked open are not covered yet.
      - The level shifter stacked on the comparator fails the kit's KLayout
        DRC (nsdm.1) along the seam, and the row of 15 is not drawn.
      - major
-     - To come: the quantizer drawn whole.
-     - open
+     - The row script joins the two VREF taps across the seam (n-tap strip
+       and metal1 fill), so the implants merge and the latches get one VREF
+       rail. The row of 15 slices, the string on its own feed and LPi, LNi
+       as mirror images are drawn by one script (design note on the
+       quantizer row layout).
+     - signoff/saunify_quantizer.toml: DRC in Magic and the kit's KLayout
+       deck, LVS, the crossed-riser fault and latch_settle_row; the
+       modulator, model and model_agreement benches on the row's extraction
    * - 21
      - Most of the noise budget's 15.2 uV of quantization noise is
        distortion from the extracted Cu1 spread, which comes from units with
        different neighbours.
      - minor
-     - The budget prints quantization (4.99 uV at tt, from a noiseless
-       record with equal units) and array distortion (17.71 uV) apart. Every
-       unit with the same neighbours is to come with the drawn quantizer.
-     - model bench noise lines; the neighbours open
+     - Rows alternate P and N, Cu1 sit only in inner rows with the same
+       kinds of unit around each, one inner dummy a side on its top plate,
+       and the Cs1 buses run AVSS, BP, BN, AVSS. Elements and Cs1 are
+       counted into DP + TP - DN - TN (design note on the unit-cap and string
+       layout).
+     - model bench noise lines (array distortion) and its capacitor run
    * - 22
      - The peak SNDR row runs at ss, 105 C, but ff at 105 C with low caps
        reads 83.6 dB against 84.8 dB.
      - minor
      - The datasheet quotes the peak SNDR and the noise budget at ff and
-       105 C, the worst process at the hot end (83.76 dB), beside the row's
-       figure at ss.
+       105 C beside the row's figure at ss. With every unit cap given the
+       same neighbours (finding 21) ff reads 86.23 dB against 86.46 dB at
+       ss, in the CI run of commit 8239b16.
      - model bench at ff
    * - 23
      - Two mismatch samples at +half scale start from a false DC operating

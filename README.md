@@ -43,10 +43,11 @@ one. Every coefficient is a ratio of the same MIM unit Cu (4.07 um square,
 The quantizer row (the string, 15 comparators and their level shifters) and the
 unit-cap array of integrator 1 are drawn in Magic, one Tcl script a cell in
 layout/; layout/saunify_quantizer.tcl places the cells of the other scripts
-and draws only the wiring between them. The comparator, level shifter, string
-and array are simulated from their extracted netlists (capacitance only) in
-every bench; the modulator does not yet simulate the row's own extraction
-(signoff/pending).
+and draws only the wiring between them. The row and the array are simulated
+from their extracted netlists (capacitance only) in every bench, the modulator
+included; the comparator, level shifter and string also from their own where a
+bench uses one alone. Only the latch outputs' route from the row's edge to the
+two arrays, which is not drawn, keeps an estimate (10 fF a line).
 
 ![drawn quantizer core](doc/img/quantizer_core.png)
 
@@ -61,7 +62,7 @@ The picture is made by `make core-png` (layout/plot_core.py in KLayout).
 | saunify_string | 59.1 x 20.5 um | 47 fF | design note on the unit-cap and string layout |
 | saunify_comparator | 21.0 x 40.8 um | 176 fF | design note on the comparator layout |
 | saunify_levelshift | 21.0 x 8.25 um | 27 fF | design note on the level shifter layout |
-| saunify_unitcaps | 122 x 63 um | 903 fF | design note on the unit-cap and string layout; LPi and LNi loads equal within 0.005 fF |
+| saunify_unitcaps | 122.3 x 63.6 um | 901 fF | design note on the unit-cap and string layout; every unit with the same neighbours, DAC elements within +-0.0025 % |
 
 Wiring of the drawn row per net class, every capacitor counted on both its
 nets, from `signoff extract signoff/saunify_quantizer.toml saunify_quantizer`
@@ -77,10 +78,14 @@ at commit 58a6828 and `python3 layout/quantizer_wiring.py`:
 | inputs INP, INN | 2 | 187.0 fF | 98.4 fF |
 | decisions D | 15 | 42.6 fF | 2.84 fF |
 
-The row is judged by `signoff run signoff/saunify_quantizer.toml` (DRC in
+The row is judged by `signoff run signoff/saunify_quantizer.toml`: DRC in
 Magic and the kit's KLayout deck, LVS, extraction, the planted fault of two
-crossed tap risers, and the row latch_settle_row, still open: see
-signoff/pending and the design note on the quantizer row layout).
+crossed tap risers, and latch_settle_row. In the `.ci/run` of commit 8239b16 it
+gave SIGNOFF PASS, with all 30 latch outputs within 0.129 mV of their rails at
+ss (limit 1 mV; worst latch 6, LN) and the fault caught by LVS. The settling
+bench drives latch 14 half a threshold step either side of its threshold,
+since the other comparators' kick on the string leaves its taps about 38 mV
+low at the strobe (design note on the quantizer row layout).
 
 LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
 latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
@@ -91,43 +96,45 @@ latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
 Figures come from ngspice with kit devices and junction areas, from the
 real-number model, and from the decimator's RTL and routed netlist. The
 quantizer core (string, comparators, level shifters, unit-cap array of
-integrator 1) is simulated from its extracted layout, capacitance only, the
-comparator with its parallel fingers merged and its shorted dummies dropped,
-and everything else from its schematic with estimated wire loads. The model
+integrator 1) is simulated from its extracted layout, capacitance only, with
+parallel fingers merged and shorted dummies dropped: the modulator benches
+take the whole drawn row, the block benches the cell they test. Everything
+else comes from its schematic with estimated wire loads. The model
 takes every parameter from block simulations at the same corner, and its noise
 is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
 1.9 V 105 C, ff is also run at 1.7 V, and the peak SNDR row runs the ss
 devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit e6d567b (the runs of bfa2f2e and
-d83868e gave the same figures). It gave SIGNOFF OPEN,
+made by `.ci/run` on a clean clone of commit 8239b16 with an empty HOME. It
+gave SIGNOFF OPEN,
 with only the production test-mode row open (not built yet, listed in
 signoff/pending). `signoff run signoff/saunify_quantizer_core.toml` in the
 same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
-the latch row and the planted layout fault). The figure is the worst over the
+the latch row and the planted layout fault), and so did `signoff run
+signoff/saunify_quantizer.toml` (the drawn row). The figure is the worst over the
 corners the row names, and the margin is its distance to the limit. The
 datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.10 dB | 6.10 dB | model |
-| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 71.90 dB | 7.90 dB | model |
-| dynamic range at tt (stretch) | model | >= 86 dB | 88.02 dB | 2.02 dB | model |
-| model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.133 % FS | 0.167 % FS | model and extracted core |
+| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.46 dB | 6.46 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 72.11 dB | 8.11 dB | model |
+| dynamic range at tt (stretch) | model | >= 86 dB | 88.09 dB | 2.09 dB | model |
+| model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | model and extracted core |
 | mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
-| mean code at 0, +-half scale, ff, 1.7 V, 105 C | modulator | <= 0.5 % FS | 0.133 % FS | 0.367 % FS | extracted core |
+| mean code at 0, +-half scale, ff, 1.7 V, 105 C | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | extracted core |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | schematic |
 | OTA1 phase margin | ota1_ac | >= 60 deg | 83.1 deg | 23.1 deg | schematic |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | schematic |
 | OTA2 phase margin | ota2_ac | >= 60 deg | 89.7 deg | 29.7 deg | schematic |
 | bias start-up, fast and slow ramp | bias_startup | started | 1 | | schematic |
-| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0011 mV | 0.999 mV | extracted |
+| latch settling to 1 mV in half a period | latch_settle | <= 1 mV | 0.0010 mV | 0.999 mV | extracted |
 | comparator offset sigma, 30 samples | comp_offset | <= 8 mV | 6.96 mV | 1.04 mV | extracted comparator |
 | analog supply current | modulator | <= 50 uA | 29.0 uA | 21.0 uA | extracted core |
-| VREF current (no limit) | modulator | | 5.38 uA | | extracted core |
+| VREF current (no limit) | modulator | | 5.31 uA | | extracted core |
 | decimator bench failures | decimator_tb | 0 | 0 | | RTL |
 | decimator unknown outputs after reset | decimator_reset | 0 | 0 | | RTL |
 | decimator routed violations | decimator_flow | 0 | 0 | | routed |
@@ -135,7 +142,7 @@ datasheet has the same table with the corner of each figure.
 | decimator slack, fast corner | decimator_flow | >= 0 ns | 0.214 ns | 0.214 ns | routed |
 
 In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
-five mismatch samples read 0.133, 0.267, 0.133, 0.200 and 0.067 % FS. Every
+five mismatch samples read 0.133, 0.267, 0.067, 0.133 and 0.133 % FS. Every
 transistor run started from a supply ramp, and none of the 31 modulator and
 model_agreement runs was repeated (reruns = 0). The loop had settled by cycle
 13 to 16 in every run, and counting starts at cycle 24. The comparator offset
@@ -143,7 +150,7 @@ moved from 6.20 to 6.96 mV with the merged extraction, whose mismatch draws are
 not the same as those of Magic's netlist (design note on the modulator run
 time). The three planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
-sndr_peak (53.06 dB), and the wrong padding of the bubble correction by
+sndr_peak (53.02 dB), and the wrong padding of the bubble correction by
 decimator_bench (216 failures).
 
 Every switch onto a summing node is an NMOS alone, since the latch reset kicks
@@ -155,19 +162,20 @@ tt`, schematic, outside CI, since no row uses it). The crossings of the ranges a
 operating ranges", and every block meets its rows there.
 
 Noise is not simulated in the transistor loop, since ngspice devices are silent
-in transient. At 105 C the worst process in the model is ff, whose peak is
-83.76 dB at -0.5 dBFS. Its in-band noise at the input is 23.4 uV of kT/C,
-15.4 uV of sampled OTA1 thermal noise, 4.6 uV of OTA1 flicker noise, 6.5 uV of
-quantization noise and 20.7 uV of distortion from the extracted spread of the
-unit caps, 35.7 uV in all (datasheet, section Noise budget, and the design
-note on the real-number model).
+in transient. At 105 C the model's peak is 86.23 dB at -0.5 dBFS at ff and
+86.46 dB at -0.25 dBFS with the ss devices. At ff its in-band noise at the
+input is 23.4 uV of kT/C, 15.4 uV of sampled OTA1 thermal noise, 4.6 uV of
+OTA1 flicker noise and 6.3 uV of quantization noise, 29.0 uV in all; the
+extracted spread of the unit caps, which added 20.7 uV there before every unit
+had the same neighbours, adds none at ff and 4.3 uV at tt (datasheet, section
+Noise budget, and the design note on the real-number model).
 
 The model keeps each integrator as its differential output, on which the OTA's
 swept gain curve acts, and its common mode, which the CMFB pulls back once a
 cycle. Its peak is set by the quantizer overloading near 0 dBFS, not by
 integrator 1, which stays within 0.35 V a side. With the kit's own unit-cap
-mismatch (0.688 % for the drawn unit) 20 seeds read 55.93 dB worst, and
-rotating the thresholds among the latches raises that to 86.31 dB on the
+mismatch (0.688 % for the drawn unit) 20 seeds read 56.26 dB worst, and
+rotating the thresholds among the latches raises that to 86.44 dB on the
 model (design note on threshold rotation). model_agreement compares the model
 with the transistors cycle by cycle: with equal codes both integrators step
 within 0.5 mV of the transistors at tt and ss, and the codes that differ come
@@ -252,7 +260,7 @@ Other targets:
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
 | `make core-png` | the picture of the drawn core |
-| `make extracted` | the comparator's extraction with its fingers merged and dummies dropped, which the benches simulate |
+| `make extracted` | the comparator's and the quantizer row's extractions with their fingers merged and dummies dropped, which the benches simulate |
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, runs the tests and prints
@@ -269,7 +277,8 @@ fifth between runs. On an 8-core machine about 2.7 times slower a core, the
 run of commit 795c379 took 5,043 s and 639 core-minutes, and two benches
 passed their time-out of an hour while waiting for slots, which is now two
 hours; the run of 97986f3 on that machine passed in 5,225 s and 643
-core-minutes with the same figures. The budget is still missed, and the row stays open
+core-minutes with the same figures, and that of 8239b16, the first with the
+drawn row in the modulator, in 5,653 s and 698 core-minutes. The budget is still missed, and the row stays open
 in signoff/pending with its three attempts (design note on the modulator run
 time).
 

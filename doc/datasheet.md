@@ -55,42 +55,42 @@ changes only after the strobe in the low phase. Mid-scale input gives
 ## Electrical characteristics
 
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone of commit e6d567b with an empty HOME (SIGNOFF OPEN,
+`.ci/run` on a clean clone of commit 8239b16 with an empty HOME (SIGNOFF OPEN,
 with only the production test-mode row open, which is not built yet),
-and is named by the bench of that run. The runs of commits bfa2f2e and d83868e
-gave the same figures. A row holds at every corner it names,
+and is named by the bench of that run. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
 peak SNDR row runs the ss devices at 105 C. "Extracted core" means that the
-string, the comparators, the level shifters and the unit-cap array of
-integrator 1 come from their extracted layout (the comparator with its
-parallel fingers merged and its shorted dummies dropped) and every other block
-from its schematic with estimated wire loads. Every transistor run starts from
+drawn quantizer row (string, comparators, level shifters) and the unit-cap
+array of integrator 1 come from their extracted layout (parallel fingers
+merged, shorted dummies dropped) and every other block from its schematic with
+estimated wire loads. Every transistor run starts from
 a supply ramp, and none of the 31 in this run was repeated (reruns = 0). Model figures take every parameter from
 block simulations at the same corner, and their noise is an estimate from
 .noise.
 
 | parameter | limit | figure | margin | corner | from | bench |
 |---|---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 86.10 dB at -0.25 dBFS | 6.10 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
-| peak SNDR, worst process at 105 C (no limit) | | 83.76 dB at -0.5 dBFS | | ff, 1.9 V, 105 C | model, extracted core | model |
-| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 71.90 dB | 7.90 dB | ss (tt 72.34, ff 72.27) | model, extracted core | model |
-| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 55.93 dB, 64.80 dB | | tt | model, extracted core | model |
-| dynamic range (stretch) | >= 86 dB | 88.02 dB | 2.02 dB | tt | model, extracted core | model |
-| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.133 % FS | 0.167 % FS | tt (ss 0.067, ff 0.067) | model and transistors | model_agreement |
+| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 86.46 dB at -0.25 dBFS | 6.46 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
+| peak SNDR, ff at 105 C (no limit) | | 86.23 dB at -0.5 dBFS | | ff, 1.9 V, 105 C | model, extracted core | model |
+| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 72.11 dB | 8.11 dB | ss (tt 72.71, ff 72.54) | model, extracted core | model |
+| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 56.26 dB, 65.16 dB | | tt | model, extracted core | model |
+| dynamic range (stretch) | >= 86 dB | 88.09 dB | 2.09 dB | tt | model, extracted core | model |
+| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | tt (ss 0.000, ff 0.067) | model and transistors | model_agreement |
 | mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | transistors, extracted core | modulator |
 | mean code at 0 and +-half scale, every corner | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | transistors, extracted core | modulator |
-| mean code at 0 and +-half scale, ff devices, 1.7 V, 105 C | <= 0.5 % FS | 0.133 % FS | 0.367 % FS | ff at 1.7 V | transistors, extracted core | modulator |
+| mean code at 0 and +-half scale, ff devices, 1.7 V, 105 C | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | ff at 1.7 V | transistors, extracted core | modulator |
 | mean code, 5 mismatch samples | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt, sample 2 | transistors, extracted core | modulator |
 | OTA1 DC gain | >= 60 dB | 74.16 dB | 14.16 dB | ff | schematic | ota1_ac |
 | OTA1 phase margin, switched load | >= 60 deg | 83.1 deg | 23.1 deg | ff | schematic | ota1_ac |
 | OTA2 DC gain | >= 60 dB | 68.88 dB | 8.88 dB | ss | schematic | ota2_ac |
 | OTA2 phase margin, switched load | >= 60 deg | 89.7 deg | 29.7 deg | ff | schematic | ota2_ac |
 | bias start-up, fast and slow supply ramp | started | 1 | | tt, ss, ff | schematic | bias_startup |
-| latch output to its rail in half a period | <= 1 mV | 0.0011 mV | 0.999 mV | ss | extracted | latch_settle |
+| latch output to its rail in half a period | <= 1 mV | 0.0010 mV | 0.999 mV | ss | extracted | latch_settle |
+| every latch output of the drawn row to its rail in half a period | <= 1 mV | 0.129 mV | 0.871 mV | ss | extracted row and array | quantizer_settle, in signoff/saunify_quantizer.toml |
 | comparator offset sigma, 30 samples | <= 8 mV | 6.96 mV | 1.04 mV | tt | extracted comparator | comp_offset |
 | analog supply current | <= 50 uA | 29.0 uA | 21.0 uA | tt (ss 19.6, ff 43.7) | transistors, extracted core | modulator |
-| VREF current (no limit) | | 5.38 uA | | tt (ss 4.74, ff 6.25) | transistors, extracted core | modulator |
+| VREF current (no limit) | | 5.31 uA | | tt (ss 4.67, ff 6.17) | transistors, extracted core | modulator |
 | decimator bench failures, 381 outputs | 0 | 0 | | no corner | RTL in Icarus, driven by the model | decimator_tb |
 | decimator unknown outputs after reset | 0 | 0 | | no corner | RTL in Icarus | decimator_reset |
 | decimator routed violations | 0 | 0 | | slow and fast libraries | routed sky130hd | decimator_flow |
@@ -102,10 +102,11 @@ corner and 79.1 ns at the fast one, and its worst slack is a hold or removal
 check. It is 192 um square at 30 % utilization, with 12,804 um^2 of cells.
 
 The planted faults of the same run were all caught: the bias start-up kick on
-the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (53.06 dB on
+the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (53.02 dB on
 the model), the wrong padding of the bubble correction by decimator_bench (216
-failures), and, in `signoff run signoff/saunify_quantizer_core.toml`, the
-shifted string tap by LVS.
+failures), in `signoff run signoff/saunify_quantizer_core.toml` the shifted
+string tap by LVS, and in `signoff run signoff/saunify_quantizer.toml` the
+crossed tap risers by LVS.
 
 ## Typical curves
 
@@ -118,8 +119,10 @@ shifted string tap by LVS.
 ![drawn quantizer core](img/quantizer_core.png)
 
 The spectrum and the SNDR sweep are from the model at ss devices, 1.7 V and
-105 C with the parameters of the model bench in the run above (`make curves`,
-doc/plot_curves.py). The spectrum is one record of 65,536 codes at the input of
+105 C with the parameters of the model bench in the CI run of commit e6d567b,
+before the unit-cap array got equal neighbourhoods (`make curves`,
+doc/plot_curves.py); they were not made again from the run above, whose peak
+at that corner is 0.36 dB higher. The spectrum is one record of 65,536 codes at the input of
 the peak, with a 7-term Blackman-Harris window, so a tone spreads over about
 eight bins. SNDR rises dB for dB up to about -10 dBFS, where quantization
 noise starts to add, and peaks at -0.25 dBFS. Integrator 1 stays within
@@ -130,38 +133,39 @@ sample can overload above 6.5 steps of input (0.70 V, -1.2 dBFS), and at
 0 dBFS integrator 2 passes the eight steps of the quantizer (0.43 V a side)
 and the SNDR falls by 7 to 14 dB (design note on the real-number model). The
 mean-code curve is the noiseless model at tt over 2,000 cycles a point, with
-the three transistor runs of the modulator bench at tt. The model's gain is
-0.14 % low. Of that, 0.1 % is the extracted ratio of the 15 Cu1 (37.5 fF each
-with their wiring) to Cs1 (1.054 pF), which sets full scale to 0.4004 V a
-side.
+the three transistor runs of the modulator bench at tt, from the same earlier
+run. The model's gain was 0.14 % low there. Of that, 0.1 % was the extracted
+ratio of the 15 Cu1 to Cs1; in the run above, Cs1 (1.0568 pF) is 28.140 mean
+DAC elements (37.55 fF each with their wiring) at tt, against the drawn
+28.125.
 
 ## Noise budget
 
 Measured by the model bench at the input of the peak, referred to the input,
 in band, differential, at 105 C. The worst process there is ff with low
 capacitors, which the table quotes first; the row's corner, ss devices at
-1.7 V, is beside it. kT/C and OTA1 come from the block runs. Two noiseless
+1.7 V, is beside it. Figures are from the model bench of the run above. kT/C and OTA1 come from the block runs. Two noiseless
 records give the rest: with every unit cap of an array equal, what remains is
 quantization noise, and the extracted spread of the units adds the array's
 distortion.
 
 | source | ff, 1.9 V, 105 C | ss, 1.7 V, 105 C | basis | budget in the architecture |
 |---|---|---|---|---|
-| kT/C of Cs1 and the 15 Cu1, both phases | 23.4 uV | 20.2 uV | capacitances of the drawn array at the corner | 22 uV |
+| kT/C of Cs1 and the 15 Cu1, both phases | 23.4 uV | 20.1 uV | capacitances of the drawn array at the corner | 22 uV |
 | OTA1 thermal, sampled and folded | 15.4 uV | 14.8 uV | .noise at the summing node over the closed-loop band, times (Cs1 + 15 Cu1)/Cs1 | 28 uV with 1/f |
 | OTA1 flicker, 10 Hz to 1 kHz | 4.6 uV | 4.7 uV | k/f fitted to the same .noise | |
-| quantization | 6.5 uV | 13.4 uV | noiseless record, equal units | about 4 uV |
-| distortion of the unit-cap array | 20.7 uV | 7.5 uV | noiseless record with the extracted units, less the line above | measured apart |
-| total | 35.7 uV | 29.7 uV | summed as power | 45 uV |
+| quantization | 6.3 uV | 13.8 uV | noiseless record, equal units | about 4 uV |
+| distortion of the unit-cap array | 0.0 uV | 0.4 uV | noiseless record with the extracted units, less the line above (none left at ff) | measured apart |
+| total | 29.0 uV | 28.9 uV | summed as power | 45 uV |
 | input of the peak | -0.5 dBFS | -0.25 dBFS | | |
-| peak SNDR read by the sweep | 83.76 dB | 86.10 dB | | 80 dB |
+| peak SNDR read by the sweep | 86.23 dB | 86.46 dB | | 80 dB |
 
-At ff the total of 35.7 uV against a signal of 534 mV rms gives an SNR of
-83.5 dB, close to the 83.76 dB of the sweep. At ss the peak sits at
+At ff the total of 29.0 uV against a signal of 534 mV rms gives an SNR of
+85.3 dB, about 1 dB under the 86.23 dB of the sweep. At ss the peak sits at
 -0.25 dBFS, where the quantizer begins to overload, so its quantization line
-holds that overload too. At tt the same records give 5.0 uV of quantization
-and 17.7 uV of array distortion. The array's spread comes from units with
-different neighbours in the drawing, which the drawn quantizer is to remove.
+holds that overload too. At tt the same records give 4.6 uV of quantization
+and 4.3 uV of array distortion (17.7 uV before every unit had the same
+neighbours; design note on the unit-cap and string layout).
 
 ## Unit-capacitor mismatch
 
@@ -169,11 +173,11 @@ Each latch drives its own unit caps, so their errors are not shaped by the
 loop. The specification's row draws them with 0.1 % sigma. The kit's own MIM
 mismatch for the drawn 4.07 um unit is 0.688 % sigma (2.8 % um over the square
 root of the area, read from the kit's model file by the model bench), and 20
-seeds at that sigma read 55.93 dB worst and 64.80 dB median at tt. Unshaped
+seeds at that sigma read 56.26 dB worst and 65.16 dB median at tt. Unshaped
 errors of 0.1 % would need a 28 um square unit, about 1.6 pF each, which
 would make the array about fifty times larger. On the model, rotating the
 thresholds among the latches (data-weighted averaging on the quantizer side)
-brings the same 20 seeds to 86.31 dB worst and 86.80 dB median, and leaves a
+brings the same 20 seeds to 86.44 dB worst and 86.96 dB median, and leaves a
 line 84 dB below full scale near full-scale DC inputs. It needs the decimator to count the ones without
 its bubble correction, and it is not built on transistors (design note on
 threshold rotation).
@@ -185,17 +189,19 @@ same integrator states and compares them over the 200 counted cycles.
 
 | figure | tt, +half scale | tt, 0.7 V | ss, +half scale | ff, +half scale |
 |---|---|---|---|---|
-| mean code, model less transistors | 0.133 % FS | 0.067 % FS | 0.067 % FS | 0.067 % FS |
-| codes that differ, one cycle at a time, of 200 | 28 | 33 | 39 | 20 |
-| integrator steps, cycles with equal codes, largest (int. 1 / int. 2) | 0.35 / 0.19 mV | 0.50 / 0.24 mV | 0.31 / 0.22 mV | 21.8 / 103.8 mV |
-| common mode, largest difference (int. 1 / int. 2) | 1.1 / 5.4 mV | 0.9 / 5.7 mV | 0.3 / 8.7 mV | 2.6 / 2.4 mV |
+| mean code, model less transistors | 0.067 % FS | 0.067 % FS | 0.000 % FS | 0.067 % FS |
+| codes that differ, one cycle at a time, of 200 | 34 | 41 | 45 | 26 |
+| integrator steps, cycles with equal codes, largest (int. 1 / int. 2) | 0.05 / 0.15 mV | 0.04 / 0.23 mV | 0.05 / 0.21 mV | 0.10 / 0.10 mV |
+| common mode, largest difference (int. 1 / int. 2) | 1.1 / 5.4 mV | 0.7 / 5.7 mV | 0.2 / 8.8 mV | 2.6 / 2.2 mV |
 
 The codes that differ come from the string's tap pairs, which sit 16 to 24 mV
 below their resting values when the latches strobe, so the transistor
 quantizer's thresholds are 3 to 5 % smaller than the model's. The loop shapes
-this, and the mean code does not see it. The design note on the real-number
-model has the free-running figures and the one cycle at ff that stepped by
-half a DAC unit.
+this, and the mean code does not see it. The figures are from model_agreement
+in the run above, with the drawn quantizer row in the transistor modulator. The
+design note on the real-number model has the free-running figures, and the one
+cycle at ff that stepped by half a DAC unit in earlier runs; in this run no
+cycle with equal codes stepped by more than 0.23 mV.
 
 ## Not covered
 

@@ -108,3 +108,14 @@ settles from 0.5 mV to 0.0011 mV of its rail (latch_settle), and the row's
 figure is the worst of all 30 outputs at both reads.
 
 ## Settling of the row
+`signoff run signoff/saunify_quantizer.toml` in the `.ci/run` of commit
+8239b16 (clean clone, empty HOME) gave SIGNOFF PASS. In quantizer_settle at
+ss, all 30 outputs were within 0.129 mV of their rails at both reads (worst:
+latch 6, LN), against 1 mV; latch 14 went from LP high to LN high. The row was
+extracted with the unit-cap array of equal neighbourhoods. In the same run the
+modulator, model and model_agreement benches of signoff/saunify.toml simulated
+the row from its extraction (fingers merged: 705 transistors, 465 after
+merging), with 10 fF a latch output left for the undrawn route to the arrays.
+In two short modulator runs of 12 cycles at tt (three levels each, the working
+tree against commit 5fbe6c4), this cost 18 % more CPU than the schematic row
+with the 30 fF estimates.
