@@ -101,10 +101,12 @@ of the quantizer that the loop shapes like quantization noise; the DAC is the
 latch outputs, which the kick does not reach.
 
 The bench now drives latch 14 half a threshold step (53.6 mV) above and then
-below T21 - T7, the middle of the code bins on either side. Latch 14 follows,
-and latch 13 stays high. A decision from 0.5 mV is no longer the slowest case
+below T21 - T7, the middle of the code bins on either side, and latch 14
+follows. The bench checks that every latch is high at the first read and
+latch 14 low at the second; it does not print which way latch 13 went at the
+second. A decision from 0.5 mV is no longer the slowest case
 in the row, but regeneration is not what the row adds: the lone comparator
-settles from 0.5 mV to 0.0011 mV of its rail (latch_settle), and the row's
+settles from 0.5 mV to 0.0010 mV of its rail (latch_settle), and the row's
 figure is the worst of all 30 outputs at both reads.
 
 ## Settling of the row
