@@ -57,7 +57,7 @@ clean:
 CROSSING_CORNERS := ss,ff_1v7,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
 
-.PHONY: test modulator model decimator decimator-flow curves crossings core-png
+.PHONY: test modulator model test-modes decimator decimator-flow curves crossings core-png schematic-png
 test:
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
@@ -68,6 +68,10 @@ modulator: netlist layout extracted
 # real-number model at the typical corner, with its block runs
 model: netlist layout extracted
 	signoff sim signoff/saunify.toml model --corner tt --samples 0
+
+# production test modes at the slow and fast corners, outside CI (six runs)
+test-modes: netlist layout extracted
+	signoff sim signoff/saunify.toml test_modes --corner ss,ff --samples 0
 
 # decimator bench and reset test in Icarus
 decimator:
@@ -96,3 +100,7 @@ crossings: netlist layout extracted
 # picture of the drawn core for the README
 core-png: layout
 	klayout -zz -r layout/plot_core.py -rd out=doc/img/quantizer_core.png
+
+# pictures of the OTA1 and comparator schematics for the datasheet
+schematic-png:
+	$(PYTHON) doc/schematic_png.py

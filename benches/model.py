@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saunify import blocks, loopmodel, rotation, spectrum  # noqa: E402
+from saunify import blocks, loopmodel, rotation, spectrum, testmode  # noqa: E402
 from saunify.meancode import FULL_SCALE_V, MeasurementError  # noqa: E402
 
 BAND_HZ = (10.0, 1000.0)
@@ -27,6 +27,9 @@ NOISE_SEED = 1
 DC_SWEEP = sorted(set([round(step / 16, 4) for step in range(-16, 17)] + [-0.99, -0.97, 0.97, 0.99]))
 DC_RECORD = 16384
 DC_SEED = 1
+# test modes: decimator outputs after the filter has filled
+TEST_OUTPUTS = 32
+TEST_LIMIT_PCT = 0.5
 
 
 def label(amplitude):
@@ -124,6 +127,32 @@ def kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input):
         print(f"dc_tone_{name}_input_fs = {fraction:.4f}")
 
 
+def test_mode_records(image, folder, parameter_file):
+    """Decimator output of each production test mode, with the corner's noise and levels."""
+    cycles = loopmodel.SETTLE + testmode.DECIMATION * (testmode.SINC_ORDER + TEST_OUTPUTS)
+
+    def record(number, name):
+        def job():
+            out = folder / f"test_{name}.txt"
+            loopmodel.run(image, out, parameter_file, cycles, seed=NOISE_SEED, test_mode=number)
+            return [int(line) for line in out.read_text().split()][loopmodel.SETTLE:]
+        return job
+
+    names = list(testmode.MODES)
+    records = loopmodel.side_by_side([record(index + 1, name) for index, name in enumerate(names)])
+    print(f"test_mode_tolerance_codes = {testmode.tolerance_codes(TEST_LIMIT_PCT):.0f}")
+    for name, ones in zip(names, records):
+        outputs = testmode.sinc3(ones)
+        mode = testmode.MODES[name]
+        expected = testmode.decimator_code(mode.fraction)
+        mean = statistics.mean(outputs)
+        error = 100.0 * (2 * sum(ones) / len(ones) / blocks.LEVELS - 1 - mode.fraction)
+        print(f"test_mode_{name}_decimator_expected = {expected:.0f}")
+        print(f"test_mode_{name}_decimator_mean = {mean:.0f}")
+        print(f"test_mode_{name}_decimator_stdev = {statistics.stdev(outputs):.0f}")
+        print(f"test_mode_{name}_mean_code_error_pct = {error:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     # Offset sigmas drawn in the mismatch seeds: the comparator's from comp_offset
@@ -140,7 +169,7 @@ def main():
     parameter_file = work / "model_parameters.txt"
     blocks.write_parameters(parameter_file, params)
     for key in ("ota1_gain", "ota2_gain", "latch_high", "latch_low", "vsum", "ota1_white_rms", "ota1_flicker_k",
-                "cm_hold1", "cm_hold2"):
+                "cm_hold1", "cm_hold2", "input_gain", "test_level_1", "test_level_2", "test_level_3"):
         print(f"param_{key} = {params[key]:.6g}")
     print(f"ota1_band_noise_uv = {extras['ota1_band_noise_uv']:.3f}")
 
@@ -200,6 +229,8 @@ def main():
     print(f"noise_total_uv = {1e6 * total:.2f}")
     print(f"swing_limit1_v = {extras['swing_limit1_v']:.4f}")
     print(f"swing_limit2_v = {extras['swing_limit2_v']:.4f}")
+
+    test_mode_records(image, folder, parameter_file)
 
     # kit mismatch and rotation, at nominal parameters only
     if env.get("SIGNOFF_CORNER") == "tt" and float(env["SIGNOFF_TEMP"]) == 27:

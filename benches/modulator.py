@@ -34,7 +34,7 @@ OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
-ABOVE_LEAVES = ["saunify_integrator1", "saunify_integrator2", "saunify_modulator"]
+ABOVE_LEAVES = ["saunify_inputsel", "saunify_integrator1", "saunify_integrator2", "saunify_modulator"]
 DECK = """* saunify modulator, mean code at {vin} V
 .include {header}
 .include {netlist}
@@ -58,7 +58,13 @@ EBN bn 0 vref 0 {{0.5 - vin / 3}}
 RBP bp vinp 2.5k
 RBN bn vinn 2.5k
 
-XMOD vinp vinn clk vref {bits} avdd 0 saunify_modulator
+* test-mode pins, static, on AVDD levels
+VTEST1 test1_src 0 {test1}
+RTEST1 test1_src test1 1k
+VTEST0 test0_src 0 {test0}
+RTEST0 test0_src test0 1k
+
+XMOD vinp vinn clk test1 test0 vref {bits} avdd 0 saunify_modulator
 
 * decimator input load
 {loads}
@@ -91,7 +97,12 @@ meas tran qref_b find v(qref) at={t_last}
 """
 
 
-def deck(vin, settle, count, env, options=OPTIONS):
+def test_pin(level, ramp=RAMP):
+    """Source of one test-mode pin: 0, or AVDD rising with the supply."""
+    return f"pwl(0 0 {ramp:.4e} {{vdd}})" if level == "1" else "dc 0"
+
+
+def deck(vin, settle, count, env, options=OPTIONS, mode="00"):
     period = PERIOD
     cycles = settle + count
     bits = " ".join(f"d{bit}" for bit in range(15))
@@ -105,6 +116,8 @@ def deck(vin, settle, count, env, options=OPTIONS):
         stops.append(f"stop when time > {CHECK_START:.6e} when {name} < {low:.4f}")
     return DECK.format(
         vin=vin,
+        test1=test_pin(mode[0]),
+        test0=test_pin(mode[1]),
         stops="\n".join(stops),
         options=options,
         header=env["SIGNOFF_HEADER"],
@@ -133,21 +146,27 @@ def figure(log, name):
     return float(found[-1])
 
 
-def simulate(work, levels, settings, env, options, suffix):
+def simulate(work, levels, settings, env, options, suffix, modes=None):
     """Single-threaded ngspice runs of the levels, each in a machine-wide slot; their folders."""
+    modes = modes or {}
     folders = {name: work / f"{name}{suffix}" for name in levels}
-    codes = slots.run_ngspice({folders[name]: deck(vin, settings.settle, settings.count, env, options)
+    for name in levels:
+        print(f"run {name}{suffix}: {settings.settle + settings.count} cycles, queued for a slot", file=sys.stderr, flush=True)
+    codes = slots.run_ngspice({folders[name]: deck(vin, settings.settle, settings.count, env, options,
+                                                   modes.get(name, "00"))
                                for name, vin in levels.items()})
+    for name in levels:
+        print(f"run {name}{suffix}: done", file=sys.stderr, flush=True)
     failed = [name for name, folder in folders.items() if codes[folder] != 0]
     if failed:
         sys.exit(f"ngspice failed at {', '.join(failed)}{suffix}")
     return folders
 
 
-def run_levels(work, levels, settings, env):
+def run_levels(work, levels, settings, env, modes=None):
     """Runs of the levels, each checked against the physical range and rerun once on Sparse."""
     ranges = rangecheck.physical_ranges(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]))
-    folders = simulate(work, levels, settings, env, OPTIONS, "")
+    folders = simulate(work, levels, settings, env, OPTIONS, "", modes)
     rejected = {}
     for name, folder in folders.items():
         try:
@@ -156,7 +175,7 @@ def run_levels(work, levels, settings, env):
             print(f"run {name} left the physical range, run again on Sparse: {error}", file=sys.stderr)
             rejected[name] = levels[name]
     if rejected:
-        folders.update(simulate(work, rejected, settings, env, RERUN_OPTIONS, "_rerun"))
+        folders.update(simulate(work, rejected, settings, env, RERUN_OPTIONS, "_rerun", modes))
         for name in rejected:
             try:
                 rangecheck.check(folders[name] / "nodes.txt", ranges, CHECK_START)
@@ -183,14 +202,19 @@ def level_codes(folder, vdd, settings):
     return rows, meancode.codes(rows, vdd, PERIOD, SAMPLE_PHASE, settings.settle, settings.count), log
 
 
-def main():
+def run_settings():
+    """Cycles to settle and to count, from the command line."""
     parser = argparse.ArgumentParser()
     # OTA1's output common mode needs 14 to 16 cycles after power-up at tt, ss
     # and ff, 19 at ss with low resistors and caps (design note on the
     # modulator run time)
     parser.add_argument("--settle", type=int, default=24)
     parser.add_argument("--count", type=int, default=200)
-    settings = parser.parse_args()
+    return parser.parse_args()
+
+
+def main():
+    settings = run_settings()
     env = os.environ
     vdd = float(env["SIGNOFF_VDD"])
     work = Path(env["SIGNOFF_DIR"])

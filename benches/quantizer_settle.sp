@@ -37,7 +37,7 @@ xq inp inn
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14
 + ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
-+ vcm p1 p1b p1d p1db p2 p2b stb vref avdd 0 saunify_quantizer
++ vcm t18 t10 p1 p1b p1d p1db p2 p2b stb vref avdd 0 saunify_quantizer
 
 * decimator input load
 cd0 d0 0 5f

@@ -1,5 +1,5 @@
 * saunify integrator 1: delaying SC integrator with the unit-cap DAC
-.subckt saunify_integrator1 VINP VINN OUTP OUTN
+.subckt saunify_integrator1 VINP VINN OUTP OUTN T18 T10 TEST1 TEST0
 + LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
 + VCM VREF P1 P1B P1D P1DB P2 P2B P2D P2DB IB AVDD AVSS
@@ -7,9 +7,12 @@
 * amplifier, P summing node on the inverting input
 XOTA SN SP OUTP OUTN VCM P1 P1B P2 P2B IB AVDD AVSS saunify_ota1
 
+* input select: the bridge, or a test level
+XSEL VINP VINN T18 T10 VCM TEST1 TEST0 XP XN AVDD AVSS saunify_inputsel
+
 * input sampling, bottom plates open last
-XSINP VINP BP P1D P1DB AVDD AVSS saunify_tgate
-XSINN VINN BN P1D P1DB AVDD AVSS saunify_tgate
+XSINP XP BP P1D P1DB AVDD AVSS saunify_tgate
+XSINN XN BN P1D P1DB AVDD AVSS saunify_tgate
 XSBOT BP BN P2D P2DB AVDD AVSS saunify_tgate
 XSCMP TP VCM P1 P1B AVDD AVSS saunify_tgate
 XSCMN TN VCM P1 P1B AVDD AVSS saunify_tgate

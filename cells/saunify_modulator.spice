@@ -1,5 +1,5 @@
 * saunify modulator
-.subckt saunify_modulator VINP VINN CLK VREF
+.subckt saunify_modulator VINP VINN CLK TEST1 TEST0 VREF
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
 + AVDD AVSS
 
@@ -8,7 +8,7 @@ XBIAS IB1 IB2 AVDD AVSS saunify_bias
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB P2I P2IB STB AVDD AVSS saunify_clockgen
 
 * loop
-XINT1 VINP VINN O1P O1N
+XINT1 VINP VINN O1P O1N T18 T10 TEST1 TEST0
 + LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
 + VCM VREF P1 P1B P1D P1DB P2 P2B P2D P2DB IB1 AVDD AVSS saunify_integrator1
@@ -20,7 +20,7 @@ XQ O2P O2N
 + LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
-+ VCM P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_quantizer
++ VCM T18 T10 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS saunify_quantizer
 
 * VCM decoupling, 4 pF
 XCVCM1 VCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -45,6 +45,8 @@ CWO1N O1N AVSS 40f
 CWO2P O2P AVSS 60f
 CWO2N O2N AVSS 60f
 CWVCM VCM AVSS 100f
+CWT18 T18 AVSS 30f
+CWT10 T10 AVSS 30f
 
 * wire load estimates, latch outputs from the row's edge to both DAC arrays
 * (top-level route, not drawn; the row's own wiring is in its extraction)

@@ -3,9 +3,9 @@
 + LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
-+ VCM P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS
++ VCM T18 T10 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS
 
-* string, VCM is the centre tap
+* string, VCM is the centre tap; T18 and T10 also feed the test levels
 XSTR VREF T7 T8 T9 T10 T11 T12 T13 VCM T15 T16 T17 T18 T19 T20 T21 AVSS saunify_string
 
 * comparator i has threshold (i - 7) x 2 VREF / 28

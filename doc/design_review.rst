@@ -295,8 +295,11 @@ deck alone and side by side. Rows marked open are not covered yet.
    * - 26
      - The xschem leaves are devices joined by net labels with no wires.
      - minor
-     - To come: the leaves drawn with wires in their topology.
-     - open
+     - Every leaf is drawn with wires in its topology, net labels only where
+       a net leaves the drawing or crosses it far. The netlists are the same
+       device for device (design note on the leaf drawings).
+     - LVS of the drawn cells; every row of the CI run; the OTA1 and
+       comparator pictures in the datasheet
 
 Review of the summing-node switches, the power-up start and the run slots
 --------------------------------------------------------------------------
@@ -385,8 +388,12 @@ quantizer, integrators, modulator and decimator.
        0.32 % sigma of their ratio, which a bench without mismatch cannot
        show.
      - major
-     - The test limits include the level's spread.
-     - open: the test mode is to come
+     - The test limits include the level's spread. Thirty copies of the
+       drawn string in the kit's mismatch give 1.46 mV sigma of the level
+       (0.34 % of it, 0.18 % of the 0.8 V full scale, 0.55 % at three
+       sigma), so the production limits of modes 10 and 11 add that to the
+       mean-code limit (datasheet, section Production test).
+     - test_modes bench: the test_level_sigma_pct figure, at tt
    * - 34
      - Gain modes by raising Cs1 alone leave OTA1's offset and noise at the
        input, 53 and 1.2 times 0.5 % of a 3 mV span at gain 128.

@@ -126,9 +126,12 @@ for {set i 0} {$i < 15} {incr i} {
     v2 $x $ytap($t)
     lappend xs($t) $x
 }
-# T14 on to the left edge (VCM), T15 to its riser up to the VCML track
+# T14 on to the left edge (VCM), T15 to its riser up to the VCML track, T18
+# and T10 on to the right edge for integrator 1's test levels
 lappend xs(14) 0.2
 lappend xs(15) $xVCML
+lappend xs(18) [expr {$XR - 0.2}]
+lappend xs(10) [expr {$XR - 0.2}]
 foreach t $order {
     set sorted [lsort -real $xs($t)]
     rect metal2 [expr {[lindex $sorted 0]-0.2}] [expr {$ytap($t)-0.16}] \
@@ -185,6 +188,9 @@ foreach {net y} {P2B 1.3 P1DB 1.8 P1B 2.3 INP 6.3 INN 6.8 P1 10.7 P1D 11.2 P2 11
     pin $net metal2 $XL [expr {$y-0.16}] [expr {$XL+0.5}] [expr {$y+0.16}]
 }
 pin VCM metal2 0 [expr {$ytap(14)-0.16}] 0.4 [expr {$ytap(14)+0.16}]
+foreach t {18 10} {
+    pin T$t metal2 [expr {$XR-0.4}] [expr {$ytap($t)-0.16}] $XR [expr {$ytap($t)+0.16}]
+}
 pin VREF metal3 [expr {$xVREF-0.5}] 0 [expr {$xVREF+0.5}] 0.4
 pin AVSS metal3 [expr {$xAVSS-0.5}] [expr {$yLS+4.4}] [expr {$xAVSS+0.5}] [expr {$yLS+4.8}]
 pin AVDD metal3 [expr {$xAVDD-0.5}] [expr {$yLS+7.6}] [expr {$xAVDD+0.5}] [expr {$yLS+8.0}]

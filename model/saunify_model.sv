@@ -21,6 +21,7 @@ module saunify_model (
 
   // levels (V)
   real vref, vsum, latch_high, latch_low, latch_reset;
+  real input_gain, test_level[1:3];
   real threshold[N], comparator_offset[N];
 
   // amplifiers: differential input needed for each differential output (DC sweep)
@@ -36,7 +37,7 @@ module saunify_model (
 
   // stimulus
   real amplitude, frequency, dc_input, fs;
-  int  seed, rotate;
+  int  seed, rotate, test_mode;
 
   // state: differential output and output common mode against VCM
   real x1d, x1c, x2d, x2c;
@@ -65,6 +66,8 @@ module saunify_model (
       comparator_offset[i] = 0.0;
     end
     vref = 1.5; vsum = 0.75;
+    input_gain = 1.0;
+    test_level[1] = 0.0; test_level[2] = 8.0 * 1.5 / 28.0; test_level[3] = -test_level[2];
     latch_high = 1.5; latch_low = 0.0; latch_reset = 1.5;
     ota1_gain = 5000; ota2_gain = 2800; ota1_offset = 0.0;
     gain1_points = 0; gain2_points = 0;
@@ -103,6 +106,8 @@ module saunify_model (
         else if (key == "cs2n") cs2n = value;
         else if (key == "ci2p") ci2p = value;
         else if (key == "ci2n") ci2n = value;
+        else if ($sscanf(key, "test_level_%d", index) == 1 && index >= 1 && index <= 3) test_level[index] = value;
+        else if (key == "input_gain") input_gain = value;
         else if (key == "vref") vref = value;
         else if (key == "vsum") vsum = value;
         else if (key == "latch_high") latch_high = value;
@@ -272,6 +277,8 @@ module saunify_model (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("noise=%d", noise_on)) noise_on = 1;
     if (!$value$plusargs("rotate=%d", rotate)) rotate = 0;
+    if (!$value$plusargs("test=%d", test_mode)) test_mode = 0;
+    if (test_mode < 0 || test_mode > 3) $fatal(1, "model: test mode %0d is not 0 to 3", test_mode);
     if (!$value$plusargs("x1d=%f", x1d_start)) x1d_start = 0.0;
     if (!$value$plusargs("x1c=%f", x1c_start)) x1c_start = 0.0;
     if (!$value$plusargs("x2d=%f", x2d_start)) x2d_start = 0.0;
@@ -385,7 +392,9 @@ module saunify_model (
     end
 
     // P1: input sample; comparators on integrator 2, latch j on threshold (j - pointer) mod 15
-    u = dc_input + amplitude * $sin(2.0 * PI * frequency * cycle / fs);
+    // test modes replace the bridge: 01 VCM on both sides, 10 T18 - T10, 11 T10 - T18
+    if (test_mode != 0) u = test_level[test_mode];
+    else u = input_gain * (dc_input + amplitude * $sin(2.0 * PI * frequency * cycle / fs));
     tap = pointer * N;
     for (int i = 0; i < N; i++) decision[i] = x2d > trip[tap + i];
 

@@ -18,6 +18,8 @@ WHITE_FLOOR_HZ = (20e3, 200e3)
 AC_HZ = 100e3
 SWING_INPUT_V = 2e-3
 GAIN_POINTS = 129
+# differential bridge level at which the input select is read
+SELECT_BRIDGE_V = 0.4
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # instance name, both terminals, then the sizes
@@ -145,11 +147,26 @@ def caps_deck(env):
     taps = " ".join(f"t{tap}" for tap in range(7, 22))
     lines.append("vref vref 0 {vref}")
     lines.append(f"xstr vref {taps} 0 saunify_string")
+    # integrator 1's input select in each mode on the string, the bridge at
+    # +half scale; mode 0 is normal operation
+    lines.append("* input select, one copy a mode")
+    lines.append(f".include {ROOT}/cells/saunify_inputsel.spice")
+    lines.append("vdd avdd 0 {vdd}")
+    lines.append(f"vselp selp 0 {{vref / 2 + {SELECT_BRIDGE_V / 2}}}")
+    lines.append(f"vseln seln 0 {{vref / 2 - {SELECT_BRIDGE_V / 2}}}")
+    for mode in range(4):
+        for pin, bit in (("test1", mode >> 1), ("test0", mode & 1)):
+            lines.append(f"v{pin}_{mode} {pin}_{mode} 0 {'{vdd}' if bit else '0'}")
+        lines.append(f"xsel{mode} selp seln t18 t10 t14 test1_{mode} test0_{mode} xp{mode} xn{mode} avdd 0 "
+                     "saunify_inputsel")
     lines.append(".control")
     lines.append("op")
     for tap in range(7, 22):
         lines.append(f"let tap = v(t{tap})")
         lines.append(f'echo "tap_{tap} = $&tap"')
+    for mode in range(4):
+        lines.append(f"let level = v(xp{mode}) - v(xn{mode})")
+        lines.append(f'echo "select_level_{mode} = $&level"')
     lines.append(f"ac lin 1 {AC_HZ} {AC_HZ}")
     for key, signs in meters.items():
         lines.append(f"let c = mag({current_sum(signs)}) / (2 * pi * {AC_HZ})")
@@ -367,6 +384,10 @@ def simulate(work, env):
             params[key] = figure(caps, key)
     taps = {tap: figure(caps, f"tap_{tap}") for tap in range(7, 22)}
     params["vsum"] = taps[14]
+    # input gain of the bridge path, and the level of each test mode
+    params["input_gain"] = figure(caps, "select_level_0") / SELECT_BRIDGE_V
+    for mode in (1, 2, 3):
+        params[f"test_level_{mode}"] = figure(caps, f"select_level_{mode}")
     for bit in range(LEVELS):
         params[f"threshold_{bit}"] = taps[7 + bit] - taps[21 - bit]
 

@@ -98,3 +98,50 @@ def test_side_by_side_keeps_the_order_and_raises():
 
     with pytest.raises(MeasurementError):
         loopmodel.side_by_side([lambda: 1, broken])
+
+
+def mean_ones(path):
+    ones = [int(value) for value in path.read_text().split()]
+    return sum(ones[200:]) / len(ones[200:])
+
+
+def test_test_modes_read_their_levels(image, tmp_path):
+    codes = tmp_path / "codes.txt"
+    # the bridge at a large input must not reach the loop in a test mode
+    loopmodel.run(image, codes, None, 2200, dc_v=0.6, noise=False, test_mode=1)
+    assert mean_ones(codes) == pytest.approx(7.5, abs=0.01)
+    loopmodel.run(image, codes, None, 2200, dc_v=-0.6, noise=False, test_mode=2)
+    assert mean_ones(codes) == pytest.approx(7.5 * (1 + 15 / 28), abs=0.01)
+    loopmodel.run(image, codes, None, 2200, dc_v=0.6, noise=False, test_mode=3)
+    assert mean_ones(codes) == pytest.approx(7.5 * (1 - 15 / 28), abs=0.01)
+
+
+def test_test_mode_outside_the_pins_fails(image, tmp_path):
+    with pytest.raises(MeasurementError):
+        loopmodel.run(image, tmp_path / "codes.txt", None, 10, noise=False, test_mode=4)
+
+
+def test_input_gain_scales_the_bridge_only(image, tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("input_gain 0.5\n")
+    codes = tmp_path / "codes.txt"
+    loopmodel.run(image, codes, parameters, 2200, dc_v=0.4, noise=False)
+    assert mean_ones(codes) == pytest.approx(7.5 * 1.25, abs=0.01)
+    loopmodel.run(image, codes, parameters, 2200, dc_v=0.4, noise=False, test_mode=2)
+    assert mean_ones(codes) == pytest.approx(7.5 * (1 + 15 / 28), abs=0.01)
+    assert loopmodel.input_gain(parameters) == 0.5
+    assert loopmodel.input_gain(None) == 1.0
+
+
+def test_input_gain_not_a_number_fails(tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("input_gain half\n")
+    with pytest.raises(MeasurementError):
+        loopmodel.input_gain(parameters)
+
+
+def test_test_level_outside_the_modes_fails(image, tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("test_level_4 0.4\n")
+    with pytest.raises(MeasurementError):
+        loopmodel.run(image, tmp_path / "codes.txt", parameters, 10, noise=False)

@@ -21,16 +21,21 @@ The document "saunify datasheet" gives every figure with the run that made it.
 ## Block diagram
 
 ```
- bridge --2.5k--> integrator 1 -----> integrator 2 -----> 15 comparators ---> level shifters --> D[14:0] --> decimator --> data[21:0]
- (VINP, VINN)     OTA1, Cs1 =          OTA2, Cs2, Ci2      caps subtract the    (VREF -> AVDD)
-                  28.125 Cu, Ci1 =     15 Cu2 a side       threshold, latch
-                  70 Cu, 15 Cu1 a side ^                   on VREF
-                  ^                    |                       |
-                  +--------------------+---- LP[14:0], LN[14:0] (0 / VREF) --+
-                                                                          |
- CLK --> clock generator (P1, P1D, P2, P2D, STB, P2I)   string on VREF: taps T7..T21, VCM = T14
+ bridge --2.5k--> input select --> integrator 1 -----> integrator 2 -----> 15 comparators ---> level shifters --> D[14:0] --> decimator --> data[21:0]
+ (VINP, VINN)     00 bridge        OTA1, Cs1 =          OTA2, Cs2, Ci2      caps subtract the    (VREF -> AVDD)
+                  01 VCM, VCM      28.125 Cu, Ci1 =     15 Cu2 a side       threshold, latch
+                  10 T18, T10      70 Cu, 15 Cu1 a side ^                   on VREF
+                  11 T10, T18      ^                    |                       |
+                  ^                +--------------------+---- LP[14:0], LN[14:0] (0 / VREF) --+
+ TEST1, TEST0 --> test decode (AVDD)                                                          |
+ CLK --> clock generator (P1, P1D, P2, P2D, STB, P2I)   string on VREF: taps T7..T21, VCM = T14, T18 and T10 to the input select
  bias cell (beta multiplier with start-up) --> OTA1, OTA2
 ```
+
+In production test the bridge is cut off and integrator 1 samples VCM on both
+inputs (01, offset) or two string taps four steps either side of VCM (10 and
+11, +-0.4286 V, 15/28 of full scale whatever VREF is). The datasheet gives
+the test procedure (section Production test).
 
 The loop is the Boser-Wooley form with two delaying integrators, a1 = 0.4,
 a2 = 2.5 and b2 = 2, which gives NTF = (1 - z^-1)^2 with a quantizer gain of
@@ -126,6 +131,7 @@ datasheet has the same table with the corner of each figure.
 | mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code at 0, +-half scale, ff, 1.7 V, 105 C | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | extracted core |
+| mean code in the production test modes | test_modes | <= 0.5 % FS | 0.038 % FS | 0.462 % FS | extracted core |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | schematic |
 | OTA1 phase margin | ota1_ac | >= 60 deg | 83.1 deg | 23.1 deg | schematic |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | schematic |
@@ -188,6 +194,7 @@ from the string's tap pairs, which sit 16 to 24 mV low when the latches strobe
 |---|---|---|---|
 | VINP, VINN | in | 0.75 V +- 0.4 V | bridge input, +-0.8 V differential full scale |
 | CLK | in | 0 / AVDD | 128 kHz, 50 %, P1 while high |
+| TEST1, TEST0 | in | 0 / AVDD, static | 00 normal; 01 inputs on VCM; 10 T18 - T10 (+15/28 FS); 11 T10 - T18 (-15/28 FS) |
 | VREF | supply | 1.5 V | latches, string and DAC levels |
 | D0 .. D14 | out | 0 / AVDD | thermometer, Di high when VINP - VINN is above (i - 7) x 107 mV |
 | AVDD | supply | 1.7 to 1.9 V | analog supply |
@@ -259,7 +266,9 @@ Other targets:
 | `make decimator-flow` | the decimator through the OpenROAD flow, in build/decimator/flow |
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
+| `make test-modes` | the production test modes on the whole modulator at ss and ff (six transistor runs, outside CI) |
 | `make core-png` | the picture of the drawn core |
+| `make schematic-png` | the pictures of the OTA1 and comparator schematics, from xschem |
 | `make extracted` | the comparator's and the quantizer row's extractions with their fingers merged and dummies dropped, which the benches simulate |
 
 `.ci/run` installs what it needs, builds everything, runs `signoff run` on every
@@ -293,13 +302,13 @@ number of corners signoff starts side by side.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, the integrators, quantizer and modulator as SPICE |
+| cells/ | leaf cells as xschem schematics drawn with wires, the input select, integrators, quantizer and modulator as SPICE |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script of the core picture |
 | model/ | real-number model of the modulator and its record bench (SystemVerilog, Icarus) |
 | rtl/ | the decimator (SystemVerilog) |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
-| benches/ | ngspice decks, the modulator, model, OTA1 offset and decimator bench scripts, the crossing corners |
-| saunify/ | measurement code (mean code, physical range of a run, spectrum, SNDR and tones, block runs for the model, the model against the transistors, bubble correction of rotated codes, the machine-wide simulator slots) |
+| benches/ | ngspice decks, the modulator, test-mode, model, OTA1 offset and decimator bench scripts, the crossing corners |
+| saunify/ | measurement code (mean code, physical range of a run, spectrum, SNDR and tones, block runs for the model, the model against the transistors, bubble correction of rotated codes, the test modes' known levels and decimator codes, the machine-wide simulator slots) |
 | tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its curve script, design review, crossings, design notes, pictures |
