@@ -32,7 +32,8 @@ LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
 # code by more than one code in 200 cycles.
 OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3 rshunt=1e12"
 RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=1e12"
-TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n"]
+TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n", "xmod.xbias.ng",
+           "xmod.xbias.pg"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
 ABOVE_LEAVES = ["saunify_inputsel", "saunify_integrator1", "saunify_integrator2", "saunify_modulator"]
 DECK = """* saunify modulator, mean code at {vin} V

@@ -19,7 +19,8 @@ def physical_ranges(vdd, vref):
     tap = (-RAIL_MARGIN_V, vref + RAIL_MARGIN_V)
     output = (-RAIL_MARGIN_V, vdd + RAIL_MARGIN_V)
     ranges = {"v(avdd)": supply, "v(vref)": reference, "v(xmod.vcm)": tap}
-    for node in ("o1p", "o1n", "o2p", "o2n"):
+    # the bias cell's gate lines: a false solution at ss held ng at 2.3 V
+    for node in ("o1p", "o1n", "o2p", "o2n", "xbias.ng", "xbias.pg"):
         ranges[f"v(xmod.{node})"] = output
     return ranges
 

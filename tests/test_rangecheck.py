@@ -5,9 +5,10 @@ from saunify import meancode, rangecheck
 VDD = 1.8
 VREF = 1.5
 NAMES = ["time", "v(avdd)", "v(vref)", "v(xmod.vcm)",
-         "v(xmod.o1p)", "v(xmod.o1n)", "v(xmod.o2p)", "v(xmod.o2n)"]
+         "v(xmod.o1p)", "v(xmod.o1n)", "v(xmod.o2p)", "v(xmod.o2n)", "v(xmod.xbias.ng)", "v(xmod.xbias.pg)"]
 NOMINAL = {"v(avdd)": VDD, "v(vref)": VREF, "v(xmod.vcm)": 0.75,
-           "v(xmod.o1p)": 0.78, "v(xmod.o1n)": 0.72, "v(xmod.o2p)": 0.70, "v(xmod.o2n)": 0.80}
+           "v(xmod.o1p)": 0.78, "v(xmod.o1n)": 0.72, "v(xmod.o2p)": 0.70, "v(xmod.o2n)": 0.80,
+           "v(xmod.xbias.ng)": 0.62, "v(xmod.xbias.pg)": 0.45}
 PERIOD = 7.8125e-6
 
 
@@ -41,6 +42,16 @@ def test_false_solution_fails(tmp_path):
                                           (121.3e-6, "v(avdd)", 2.35)], cycles=17)
     with pytest.raises(rangecheck.RangeError, match=r"v\(xmod.vcm\) reached 12.500 V"):
         rangecheck.check(path, ranges())
+
+
+def test_bias_false_solution_fails(tmp_path):
+    # the false solution of the ss run at zero input: ng held at 2.3 V, 0.6 V above AVDD = 1.7 V,
+    # while every loop node stayed inside its range
+    path = trace(tmp_path / "nodes.txt", [(65.03 * PERIOD, "v(xmod.xbias.ng)", 2.3),
+                                          (65.03 * PERIOD, "v(xmod.xbias.pg)", 1.71),
+                                          (65.03 * PERIOD, "v(xmod.o2p)", 0.37)], cycles=70)
+    with pytest.raises(rangecheck.RangeError, match=r"v\(xmod.xbias.ng\) reached 2.300 V"):
+        rangecheck.check(path, rangecheck.physical_ranges(1.7, VREF))
 
 
 def test_supply_step_fails(tmp_path):
@@ -84,7 +95,7 @@ def test_untraced_node_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     path = trace(tmp_path / "nodes.txt")
     with open(path, "a") as handle:
-        handle.write("1.0e-4 1.8 1.5 nan 0.7 0.7 0.7 0.7\n")
+        handle.write("1.0e-4 1.8 1.5 nan 0.7 0.7 0.7 0.7 0.62 0.45\n")
     with pytest.raises(meancode.MeasurementError, match="not finite"):
         rangecheck.check(path, ranges())
 

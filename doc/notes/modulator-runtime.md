@@ -43,8 +43,9 @@ The last line was taken. It was not proof against the fault: at the crossing of
 ss devices with low resistors and capacitors (1.7 V, -40 C), one run with Gear
 on KLU jumped the same way at the strobe of cycle 210, VCM to 11.4 V and AVDD
 to 2.39 V. Every run is now checked against the physical range of AVDD, VREF,
-VCM and the integrator outputs, and a run outside it is made once more on the
-Sparse solver. A rerun that also leaves the range fails the bench.
+VCM, the integrator outputs and the bias gate lines, and a run outside it is
+made once more on the Sparse solver. A rerun that also leaves the range fails
+the bench.
 
 A third kind came from layout. The first drawn string built each end resistor
 from seven units in series, and the extracted netlist kept the six nodes
@@ -60,6 +61,17 @@ rerun on Sparse starts at once. In the CI run of the model work, samples 2 and
 went to the end before they were rejected. A 17-cycle run at tt with and
 without the stop conditions gave the same 1755 time points, 13,165 iterations
 and the same samples.
+
+A fourth kind stayed inside every traced range. In the CI run of f876875 the
+ss run at zero input jumped at the rising clock edge of cycle 65: the bias
+cell's ng went to 2.3 V and pg to 1.7 V with AVDD at 1.7 V, the bias currents
+fell to nothing, AVDD drew 0.9 mA, and both integrators' common modes stayed
+200 and 500 mV low for the rest of the run, which the settling check then
+failed. The same deck to cycle 67 reproduced it; no circuit can hold a gate
+line 0.6 V above its supply. The leaves had been redrawn in that change, so
+the netlists listed the same devices in another order and KLU took another
+path through the same circuit. ng and pg are now traced and held to the
+output range, so such a run stops there and is made again on Sparse.
 
 ## Tolerances against mean code
 Loose trtol and reltol cut the points, so they were checked on the mean code

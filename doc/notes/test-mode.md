@@ -85,9 +85,13 @@ reltol = 1e-3, kept VCM within 0.72 to 0.87 V from the first cycle. The
 cause is taken to be a false solution of the loose KLU settings. It slips
 through the bench's physical range, which lets a tap reach VREF + 0.3 V.
 
-Not fixed in this change. A range of VREF/2 +- 0.3 V for VCM would have sent
-the run to Sparse, but ff already reaches 0.944 V in its first cycles, and
-the range is shared with every modulator run of CI; it wants its own check
-over the corners first. Modes 01 and 11 at ss settled by cycle 16 and read
-0.000 and +0.038 % FS.
+A range of VREF/2 +- 0.3 V for VCM would have sent the run to Sparse, but ff
+already reaches 0.944 V in its first cycles and the range is shared with
+every modulator run of CI, so it was not added. The CI run of this change
+then met a false solution of the same kind at ss in normal mode, with the
+bias cell's ng at 2.3 V (design note on the modulator run time); the bias
+gate lines are now traced and held to their range. Whether the bias cell also
+left its range in the test-mode run above is not known, since ng was not
+traced then. Modes 01 and 11 at ss settled by cycle 16 and read 0.000 and
++0.038 % FS.
 
