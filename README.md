@@ -111,10 +111,9 @@ is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
 devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit 8239b16 with an empty HOME. It
-gave SIGNOFF OPEN,
-with only the production test-mode row open (not built yet, listed in
-signoff/pending). `signoff run signoff/saunify_quantizer_core.toml` in the
+made by `.ci/run` on a clean clone of commit af816b8 with an empty HOME. It
+gave SIGNOFF PASS; signoff/pending holds only the project's CI budget row
+(cpu-ci). `signoff run signoff/saunify_quantizer_core.toml` in the
 same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
 the latch row and the planted layout fault), and so did `signoff run
 signoff/saunify_quantizer.toml` (the drawn row). The figure is the worst over the
@@ -123,15 +122,15 @@ datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.46 dB | 6.46 dB | model |
-| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 72.11 dB | 8.11 dB | model |
-| dynamic range at tt (stretch) | model | >= 86 dB | 88.09 dB | 2.09 dB | model |
+| peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.52 dB | 6.52 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 72.17 dB | 8.17 dB | model |
+| dynamic range at tt (stretch) | model | >= 86 dB | 88.08 dB | 2.08 dB | model |
 | model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | model and extracted core |
-| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
+| mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.000 % FS | 0.500 % FS | extracted core |
 | mean code at 0, +-half scale, every corner | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code at 0, +-half scale, ff, 1.7 V, 105 C | modulator | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | extracted core |
 | mean code, 5 mismatch samples | modulator | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | extracted core |
-| mean code in the production test modes | test_modes | <= 0.5 % FS | 0.038 % FS | 0.462 % FS | extracted core |
+| mean code in the production test modes, typical | test_modes | <= 0.5 % FS | 0.095 % FS | 0.405 % FS | extracted core |
 | OTA1 DC gain | ota1_ac | >= 60 dB | 74.2 dB | 14.2 dB | schematic |
 | OTA1 phase margin | ota1_ac | >= 60 deg | 83.1 deg | 23.1 deg | schematic |
 | OTA2 DC gain | ota2_ac | >= 60 dB | 68.9 dB | 8.9 dB | schematic |
@@ -147,17 +146,21 @@ datasheet has the same table with the corner of each figure.
 | decimator slack, slow corner | decimator_flow | >= 0 ns | 0.589 ns | 0.589 ns | routed |
 | decimator slack, fast corner | decimator_flow | >= 0 ns | 0.214 ns | 0.214 ns | routed |
 
-In the same run the supply current was 19.6 uA at ss and 43.7 uA at ff, and the
-five mismatch samples read 0.133, 0.267, 0.067, 0.133 and 0.133 % FS. Every
-transistor run started from a supply ramp, and none of the 31 modulator and
-model_agreement runs was repeated (reruns = 0). The loop had settled by cycle
-13 to 16 in every run, and counting starts at cycle 24. The comparator offset
+In the same run the supply current was 19.6 uA at ss and 44.0 uA at ff, and the
+five mismatch samples read 0.000, 0.200, 0.267, 0.200 and 0.133 % FS. The
+three test modes read 0.000, +0.095 and +0.038 % FS at tt. Every transistor
+run started from a supply ramp. Of the 34 modulator, model_agreement and
+test_modes runs one was repeated: the ss run at zero input, whose KLU run
+jumped to a false solution at cycle 65 with the bias cell's ng at 2.3 V and
+was made again on Sparse (design note on the modulator run time). The loop
+had settled by cycle 13 to 20 in every run, and counting starts at cycle 24. The comparator offset
 moved from 6.20 to 6.96 mV with the merged extraction, whose mismatch draws are
 not the same as those of Magic's netlist (design note on the modulator run
-time). The three planted faults of this configuration were caught: the bias
+time). The four planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
-sndr_peak (53.02 dB), and the wrong padding of the bubble correction by
-decimator_bench (216 failures).
+sndr_peak (53.28 dB), the bridge gates of the test mode's input select given
+NORM and NORMB the wrong way round by sndr_peak (28.77 dB), and the wrong
+padding of the bubble correction by decimator_bench (216 failures).
 
 Every switch onto a summing node is an NMOS alone, since the latch reset kicks
 the DAC top plate above AVDD at ff, 1.7 V and 105 C, where the PMOS of a
@@ -168,20 +171,20 @@ tt`, schematic, outside CI, since no row uses it). The crossings of the ranges a
 operating ranges", and every block meets its rows there.
 
 Noise is not simulated in the transistor loop, since ngspice devices are silent
-in transient. At 105 C the model's peak is 86.23 dB at -0.5 dBFS at ff and
-86.46 dB at -0.25 dBFS with the ss devices. At ff its in-band noise at the
-input is 23.4 uV of kT/C, 15.4 uV of sampled OTA1 thermal noise, 4.6 uV of
+in transient. At 105 C the model's peak is 86.28 dB at -0.25 dBFS at ff and
+86.52 dB at -0.25 dBFS with the ss devices. In the CI run of 8239b16, at ff
+its in-band noise at the input was 23.4 uV of kT/C, 15.4 uV of sampled OTA1 thermal noise, 4.6 uV of
 OTA1 flicker noise and 6.3 uV of quantization noise, 29.0 uV in all; the
 extracted spread of the unit caps, which added 20.7 uV there before every unit
-had the same neighbours, adds none at ff and 4.3 uV at tt (datasheet, section
+had the same neighbours, added none at ff and 4.3 uV at tt (datasheet, section
 Noise budget, and the design note on the real-number model).
 
 The model keeps each integrator as its differential output, on which the OTA's
 swept gain curve acts, and its common mode, which the CMFB pulls back once a
 cycle. Its peak is set by the quantizer overloading near 0 dBFS, not by
 integrator 1, which stays within 0.35 V a side. With the kit's own unit-cap
-mismatch (0.688 % for the drawn unit) 20 seeds read 56.26 dB worst, and
-rotating the thresholds among the latches raises that to 86.44 dB on the
+mismatch (0.688 % for the drawn unit) 20 seeds read 56.25 dB worst, and
+rotating the thresholds among the latches raises that to 86.51 dB on the
 model (design note on threshold rotation). model_agreement compares the model
 with the transistors cycle by cycle: with equal codes both integrators step
 within 0.5 mV of the transistors at tt and ss, and the codes that differ come
@@ -287,9 +290,13 @@ run of commit 795c379 took 5,043 s and 639 core-minutes, and two benches
 passed their time-out of an hour while waiting for slots, which is now two
 hours; the run of 97986f3 on that machine passed in 5,225 s and 643
 core-minutes with the same figures, and that of 8239b16, the first with the
-drawn row in the modulator, in 5,653 s and 698 core-minutes. The budget is still missed, and the row stays open
-in signoff/pending with its three attempts (design note on the modulator run
-time).
+drawn row in the modulator, in 5,653 s and 698 core-minutes. On the 8-core
+machine of this change, the run of af816b8 took 3,024 s and 353 core-minutes
+(350.7 user, 2.1 system): the modulator bench 14,393 CPU s for its 27 runs
+and one rerun on Sparse (2,328 s at ss), test_modes 1,459 s for its three
+runs at tt, model_agreement 2,101 s and the model bench 1,245 s. The budget is
+still missed, and the row stays open in signoff/pending with its three
+attempts (design note on the modulator run time).
 
 Each ngspice run of the command benches (modulator, model_agreement, the model's
 block runs, OTA1 offset) and each vvp run of the model first takes one of a

@@ -90,8 +90,8 @@ mean of mode 01 less 1,966,080; gain is the difference of modes 10 and 11 over
 2,106,514.
 
 The model gives one output's spread: 39 to 41 codes standard deviation at tt
-with its noise (model bench), so the mean of 32 outputs is known to about
-7 codes.
+and 33 to 49 over the corners with its noise (model bench), so the mean of 32
+outputs is known to about 9 codes.
 
 The locked row test_mode_mean_code (at most 0.5 % FS, tt) is in the table
 below. Over the corners, on transistors with the extracted core, 24 cycles to
@@ -100,52 +100,56 @@ settle and 200 counted:
 | mode | tt | ss | ff |
 |---|---|---|---|
 | 01 | 0.000 % FS | 0.000 % FS | 0.000 % FS |
-| 10 | -0.038 % FS | -0.038 % FS (see below) | -0.038 % FS |
+| 10 | +0.095 % FS | -0.038 % FS (see below) | -0.038 % FS |
 | 11 | +0.038 % FS | +0.038 % FS | +0.038 % FS |
 | settled by cycle | 14 | 16 | 14 |
 
-ss and ff come from `make test-modes` (`signoff sim signoff/saunify.toml
-test_modes --corner ss,ff --samples 0`) on the working tree of this change,
-tt from the same bench at tt. The -0.038 % FS of modes 10 and 11 is one code
-step in 200 cycles short of the level's 8.0357. At ss the bench stopped on
-mode 10: in its run VCM jumped to 1.52 V at the start of P2 in cycle 22 and
-integrator 2's common mode came back within 5 mV only by cycle 26, after
-counting had begun. The same deck for 32 cycles on the Sparse solver, and on
-KLU with trtol = 7 and reltol = 1e-3, kept VCM within 0.72 to 0.87 V, so the
-jump is taken for a false solution of the loose KLU settings; the mode 11 figure
-at ss was read from that run's folder with the bench's own functions (design
-note on the production test mode).
+tt comes from the CI run of af816b8 (section Electrical characteristics). ss
+and ff come from `make test-modes` (`signoff sim signoff/saunify.toml
+test_modes --corner ss,ff --samples 0`) on the working tree before commit
+f876875, whose netlists list the same devices in another order; the same bench
+at tt there read 0.000, -0.038 and +0.038 % FS, so the figures move by a code
+or two in 200 cycles with the solver's path. A code step in 200 cycles is
+0.067 % FS, and the level of modes 10 and 11 is 8.0357 codes, so 8.03 reads
+-0.038 % FS. At ss the bench stopped on mode 10: in its run VCM jumped to 1.52
+V at the start of P2 in cycle 22 and integrator 2's common mode came back
+within 5 mV only by cycle 26, after counting had begun. The same deck for 32
+cycles on the Sparse solver, and on KLU with trtol = 7 and reltol = 1e-3, kept
+VCM within 0.72 to 0.87 V, so the jump is taken for a false solution of the
+loose KLU settings; the mode 11 figure at ss was read from that run's folder
+with the bench's own functions (design note on the production test mode).
 
 ## Electrical characteristics
 
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone of commit 8239b16 with an empty HOME (SIGNOFF OPEN,
-with only the production test-mode row open, which is not built yet),
-and is named by the bench of that run. A row holds at every corner it names,
+`.ci/run` on a clean clone of commit af816b8 with an empty HOME (SIGNOFF
+PASS), and is named by the bench of that run. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
 peak SNDR row runs the ss devices at 105 C. "Extracted core" means that the
 drawn quantizer row (string, comparators, level shifters) and the unit-cap
 array of integrator 1 come from their extracted layout (parallel fingers
 merged, shorted dummies dropped) and every other block from its schematic with
-estimated wire loads. Every transistor run starts from
-a supply ramp, and none of the 31 in this run was repeated (reruns = 0). Model figures take every parameter from
+estimated wire loads. Every transistor run starts from a supply ramp; of the
+34 in this run one was repeated, the ss run at zero input, on Sparse after a
+false solution of KLU (design note on the modulator run time). Model figures
+take every parameter from
 block simulations at the same corner, and their noise is an estimate from
 .noise.
 
 | parameter | limit | figure | margin | corner | from | bench |
 |---|---|---|---|---|---|---|
-| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 86.46 dB at -0.25 dBFS | 6.46 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
-| peak SNDR, ff at 105 C (no limit) | | 86.23 dB at -0.5 dBFS | | ff, 1.9 V, 105 C | model, extracted core | model |
-| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 72.11 dB | 8.11 dB | ss (tt 72.71, ff 72.54) | model, extracted core | model |
-| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 56.26 dB, 65.16 dB | | tt | model, extracted core | model |
-| dynamic range (stretch) | >= 86 dB | 88.09 dB | 2.09 dB | tt | model, extracted core | model |
-| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | tt (ss 0.000, ff 0.067) | model and transistors | model_agreement |
-| mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt | transistors, extracted core | modulator |
+| peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 86.52 dB at -0.25 dBFS | 6.52 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
+| peak SNDR, ff at 105 C (no limit) | | 86.28 dB at -0.25 dBFS | | ff, 1.9 V, 105 C | model, extracted core | model |
+| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 72.17 dB | 8.17 dB | ss (tt 72.69, ff 72.77) | model, extracted core | model |
+| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 56.25 dB, 65.12 dB | | tt | model, extracted core | model |
+| dynamic range (stretch) | >= 86 dB | 88.08 dB | 2.08 dB | tt | model, extracted core | model |
+| model against transistors, mean code at +half scale | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | tt (ss 0.000, ff 0.000) | model and transistors | model_agreement |
+| mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.000 % FS | 0.500 % FS | tt | transistors, extracted core | modulator |
 | mean code at 0 and +-half scale, every corner | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | tt, ss, ff | transistors, extracted core | modulator |
 | mean code at 0 and +-half scale, ff devices, 1.7 V, 105 C | <= 0.5 % FS | 0.067 % FS | 0.433 % FS | ff at 1.7 V | transistors, extracted core | modulator |
-| mean code, 5 mismatch samples | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt, sample 2 | transistors, extracted core | modulator |
-| mean code in the production test modes 01, 10 and 11 | <= 0.5 % FS | 0.038 % FS | 0.462 % FS | tt | transistors, extracted core | test_modes |
+| mean code, 5 mismatch samples | <= 0.5 % FS | 0.267 % FS | 0.233 % FS | tt, sample 3 | transistors, extracted core | modulator |
+| mean code in the production test modes 01, 10 and 11 | <= 0.5 % FS | 0.095 % FS | 0.405 % FS | tt | transistors, extracted core | test_modes |
 | OTA1 DC gain | >= 60 dB | 74.16 dB | 14.16 dB | ff | schematic | ota1_ac |
 | OTA1 phase margin, switched load | >= 60 deg | 83.1 deg | 23.1 deg | ff | schematic | ota1_ac |
 | OTA2 DC gain | >= 60 dB | 68.88 dB | 8.88 dB | ss | schematic | ota2_ac |
@@ -154,8 +158,8 @@ block simulations at the same corner, and their noise is an estimate from
 | latch output to its rail in half a period | <= 1 mV | 0.0010 mV | 0.999 mV | ss | extracted | latch_settle |
 | every latch output of the drawn row to its rail in half a period | <= 1 mV | 0.129 mV | 0.871 mV | ss | extracted row and array | quantizer_settle, in signoff/saunify_quantizer.toml |
 | comparator offset sigma, 30 samples | <= 8 mV | 6.96 mV | 1.04 mV | tt | extracted comparator | comp_offset |
-| analog supply current | <= 50 uA | 29.0 uA | 21.0 uA | tt (ss 19.6, ff 43.7) | transistors, extracted core | modulator |
-| VREF current (no limit) | | 5.31 uA | | tt (ss 4.67, ff 6.17) | transistors, extracted core | modulator |
+| analog supply current | <= 50 uA | 29.0 uA | 21.0 uA | tt (ss 19.6, ff 44.0) | transistors, extracted core | modulator |
+| VREF current (no limit) | | 5.31 uA | | tt (ss 4.66, ff 6.18) | transistors, extracted core | modulator |
 | decimator bench failures, 381 outputs | 0 | 0 | | no corner | RTL in Icarus, driven by the model | decimator_tb |
 | decimator unknown outputs after reset | 0 | 0 | | no corner | RTL in Icarus | decimator_reset |
 | decimator routed violations | 0 | 0 | | slow and fast libraries | routed sky130hd | decimator_flow |
@@ -167,11 +171,12 @@ corner and 79.1 ns at the fast one, and its worst slack is a hold or removal
 check. It is 192 um square at 30 % utilization, with 12,804 um^2 of cells.
 
 The planted faults of the same run were all caught: the bias start-up kick on
-the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (53.02 dB on
-the model), the wrong padding of the bubble correction by decimator_bench (216
-failures), in `signoff run signoff/saunify_quantizer_core.toml` the shifted
-string tap by LVS, and in `signoff run signoff/saunify_quantizer.toml` the
-crossed tap risers by LVS.
+the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (53.28 dB on
+the model), the test mode's bridge gates with NORM and NORMB swapped by
+sndr_peak (28.77 dB), the wrong padding of the bubble correction by
+decimator_bench (216 failures), in `signoff run
+signoff/saunify_quantizer_core.toml` the shifted string tap by LVS, and in
+`signoff run signoff/saunify_quantizer.toml` the crossed tap risers by LVS.
 
 ## Typical curves
 
@@ -186,30 +191,31 @@ crossed tap risers by LVS.
 The spectrum and the SNDR sweep are from the model at ss devices, 1.7 V and
 105 C with the parameters of the model bench in the CI run of commit e6d567b,
 before the unit-cap array got equal neighbourhoods (`make curves`,
-doc/plot_curves.py); they were not made again from the run above, whose peak
-at that corner is 0.36 dB higher. The spectrum is one record of 65,536 codes at the input of
-the peak, with a 7-term Blackman-Harris window, so a tone spreads over about
-eight bins. SNDR rises dB for dB up to about -10 dBFS, where quantization
-noise starts to add, and peaks at -0.25 dBFS. Integrator 1 stays within
-0.35 V a side up to 0 dBFS at every corner, at least 0.1 V inside the point
-where OTA1 needs 2 mV of input. What ends the sweep is the quantizer: its
-input carries the signal plus (NTF - 1) e, at most three half-steps, so a
-sample can overload above 6.5 steps of input (0.70 V, -1.2 dBFS), and at
-0 dBFS integrator 2 passes the eight steps of the quantizer (0.43 V a side)
-and the SNDR falls by 7 to 14 dB (design note on the real-number model). The
-mean-code curve is the noiseless model at tt over 2,000 cycles a point, with
-the three transistor runs of the modulator bench at tt, from the same earlier
-run. The model's gain was 0.14 % low there. Of that, 0.1 % was the extracted
-ratio of the 15 Cu1 to Cs1; in the run above, Cs1 (1.0568 pF) is 28.140 mean
-DAC elements (37.55 fF each with their wiring) at tt, against the drawn
-28.125.
+doc/plot_curves.py); they were not made again from the CI run of 8239b16,
+whose peak at that corner was 0.36 dB higher (0.42 dB in the run above). The
+spectrum is one record of 65,536 codes at the input of the peak, with a 7-term
+Blackman-Harris window, so a tone spreads over about eight bins. SNDR rises dB
+for dB up to about -10 dBFS, where quantization noise starts to add, and peaks
+at -0.25 dBFS. Integrator 1 stays within 0.35 V a side up to 0 dBFS at every
+corner, at least 0.1 V inside the point where OTA1 needs 2 mV of input. What
+ends the sweep is the quantizer: its input carries the signal plus (NTF - 1)
+e, at most three half-steps, so a sample can overload above 6.5 steps of input
+(0.70 V, -1.2 dBFS), and at 0 dBFS integrator 2 passes the eight steps of the
+quantizer (0.43 V a side) and the SNDR falls by 7 to 14 dB (design note on the
+real-number model). The mean-code curve is the noiseless model at tt over
+2,000 cycles a point, with the three transistor runs of the modulator bench at
+tt, from the same earlier run. The model's gain was 0.14 % low there. Of that,
+0.1 % was the extracted ratio of the 15 Cu1 to Cs1; in the CI run of 8239b16,
+Cs1 (1.0568 pF) is 28.140 mean DAC elements (37.55 fF each with their wiring)
+at tt, against the drawn 28.125.
 
 ## Noise budget
 
 Measured by the model bench at the input of the peak, referred to the input,
 in band, differential, at 105 C. The worst process there is ff with low
 capacitors, which the table quotes first; the row's corner, ss devices at
-1.7 V, is beside it. Figures are from the model bench of the run above. kT/C and OTA1 come from the block runs. Two noiseless
+1.7 V, is beside it. Figures are from the model bench of the CI run of
+8239b16. kT/C and OTA1 come from the block runs. Two noiseless
 records give the rest: with every unit cap of an array equal, what remains is
 quantization noise, and the extracted spread of the units adds the array's
 distortion.
@@ -238,11 +244,11 @@ Each latch drives its own unit caps, so their errors are not shaped by the
 loop. The specification's row draws them with 0.1 % sigma. The kit's own MIM
 mismatch for the drawn 4.07 um unit is 0.688 % sigma (2.8 % um over the square
 root of the area, read from the kit's model file by the model bench), and 20
-seeds at that sigma read 56.26 dB worst and 65.16 dB median at tt. Unshaped
+seeds at that sigma read 56.25 dB worst and 65.12 dB median at tt. Unshaped
 errors of 0.1 % would need a 28 um square unit, about 1.6 pF each, which
 would make the array about fifty times larger. On the model, rotating the
 thresholds among the latches (data-weighted averaging on the quantizer side)
-brings the same 20 seeds to 86.44 dB worst and 86.96 dB median, and leaves a
+brings the same 20 seeds to 86.51 dB worst and 86.90 dB median, and leaves a
 line 84 dB below full scale near full-scale DC inputs. It needs the decimator to count the ones without
 its bubble correction, and it is not built on transistors (design note on
 threshold rotation).
@@ -263,7 +269,9 @@ The codes that differ come from the string's tap pairs, which sit 16 to 24 mV
 below their resting values when the latches strobe, so the transistor
 quantizer's thresholds are 3 to 5 % smaller than the model's. The loop shapes
 this, and the mean code does not see it. The figures are from model_agreement
-in the run above, with the drawn quantizer row in the transistor modulator. The
+in the CI run of 8239b16, with the drawn quantizer row in the transistor
+modulator; in the run above the mean-code row read 0.067 % FS at tt and
+0.000 % FS at ss and ff. The
 design note on the real-number model has the free-running figures, and the one
 cycle at ff that stepped by half a DAC unit in earlier runs; in this run no
 cycle with equal codes stepped by more than 0.23 mV.

@@ -31,16 +31,20 @@ move their input caps to their tap pairs in P2, 35 to 50 ns before the
 strobe, when the test switches draw nothing, so the thresholds that share T18
 and T10 are not moved at the decision. This was worked out from the
 resistances and the timing, not simulated on its own; the test_modes bench
-checks the result on the whole modulator: at tt each mode reads within
-0.038 % FS of its level, the loop settled by cycle 14 and no bubble was
-counted.
+checks the result on the whole modulator: in the CI run of af816b8 at tt the
+three modes read 0.000, +0.095 and +0.038 % FS of their levels, the loop
+settled by cycle 14 and no bubble was counted.
 
 ## Normal mode
 With both pins low the test switches are off and add their junctions to XP
 and XN. The modulator bench at tt (`signoff sim signoff/saunify.toml
 modulator --corner tt --samples 0`, before the commit of the mode) gave the
-figures of the CI run of 8239b16: 0.067 % FS at 0 and +-half scale at 1.8 and 1.7 V, 29.0 uA from
-AVDD and 5.31 uA from VREF, settled by cycle 14 or 15, no rerun.
+figures of the CI run of 8239b16: 0.067 % FS at 0 and +-half scale at 1.8 and
+1.7 V, 29.0 uA from AVDD and 5.31 uA from VREF, settled by cycle 14 or 15, no
+rerun. In the CI run of af816b8 the mean-code rows read 0.000 % FS at tt,
+0.067 % FS over tt, ss and ff and at ff 1.7 V, and 0.267 % FS worst of the
+five mismatch samples (0.267 in the run of 8239b16); the supply current was
+29.0 uA at tt.
 
 ## Run time
 The decode, the bridge gates and the six test switches add 32 transistors to
