@@ -116,8 +116,10 @@ V at the start of P2 in cycle 22 and integrator 2's common mode came back
 within 5 mV only by cycle 26, after counting had begun. The same deck for 32
 cycles on the Sparse solver, and on KLU with trtol = 7 and reltol = 1e-3, kept
 VCM within 0.72 to 0.87 V, so the jump is taken for a false solution of the
-loose KLU settings; the mode 11 figure at ss was read from that run's folder
-with the bench's own functions (design note on the production test mode).
+loose KLU settings. It is still open: the same run on 62ef504, with the bias
+cell traced as well, stopped the same way. The mode 11 figure at ss was read
+from that run's folder with the bench's own functions (design note on the
+production test mode).
 
 ## Electrical characteristics
 

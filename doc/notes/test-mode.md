@@ -94,8 +94,11 @@ already reaches 0.944 V in its first cycles and the range is shared with
 every modulator run of CI, so it was not added. The CI run of this change
 then met a false solution of the same kind at ss in normal mode, with the
 bias cell's ng at 2.3 V (design note on the modulator run time); the bias
-gate lines are now traced and held to their range. Whether the bias cell also
-left its range in the test-mode run above is not known, since ng was not
-traced then. Modes 01 and 11 at ss settled by cycle 16 and read 0.000 and
-+0.038 % FS.
+gate lines are now traced and held to their range. `signoff sim
+signoff/saunify.toml test_modes --corner ss --samples 0` on 62ef504, with ng
+and pg traced, stopped the same way: VCM went to 1.521 V at 22.53 periods while
+ng and pg stayed at 0.624 and 0.449 V, so this jump is of another kind, a
+single point after which VCM relaxes through the string with the time constant
+of its decoupling. It remains open. Modes 01 and 11 at ss settled by cycle 16
+and read 0.000 and +0.038 % FS.
 
