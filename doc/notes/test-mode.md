@@ -67,7 +67,8 @@ section Production test). Mode 01 does not see it.
 tests/faults/bridge_gates_swapped.patch gives the bridge gates NORM and NORMB
 the wrong way round. The model's block run reads the input select in all
 four modes on the string, so the bridge path's gain falls to 0.007 at ss and
-the sndr_peak row fails.
+0.002 at ss 105 C, where the sndr_peak row read 28.77 dB in the CI runs of
+af816b8 and b0839c9.
 
 ## Failure: the fault stopped the bench
 The first run of the planted fault ended the model bench with "gain is
