@@ -1,12 +1,16 @@
 // The decimator turns the modulator's 15-bit thermometer code at fs = 128 kHz
 // into 22-bit samples at fs / 64. Each code is registered on the rising clock
 // edge, cleaned of single bubbles by a three-input majority and reduced to its
-// ones count (0 to 15). A sinc3 filter in CIC form (three integrators at fs,
-// three combs at fs / 64) decimates the count, and valid marks each new sample.
+// ones count (0 to 15). With threshold rotation (rot high) the code is a block
+// that may start at any latch and wrap, so its plain ones count is taken
+// instead, which is the DAC charge whatever the pattern. A sinc3 filter in CIC
+// form (three integrators at fs, three combs at fs / 64) decimates the count,
+// and valid marks each new sample.
 
 module saunify_decimator (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        rot,
     input  logic [14:0] therm,
     output logic [21:0] data,
     output logic        valid
@@ -31,11 +35,18 @@ module saunify_decimator (
     assign reset_n = reset_sync[1];
 
     // input register
+    // rot is registered with the code it applies to
     logic [14:0] therm_q;
+    logic        rot_q;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) therm_q <= '0;
-        else          therm_q <= therm;
+        if (!reset_n) begin
+            therm_q <= '0;
+            rot_q   <= 1'b0;
+        end else begin
+            therm_q <= therm;
+            rot_q   <= rot;
+        end
     end
 
     // bubble correction
@@ -51,12 +62,17 @@ module saunify_decimator (
     end
 
     // ones count
-    logic [3:0] count;
+    // The majority would alter a wrapped block and codes 1 and 14, so a
+    // rotated code is counted as it is.
+    logic [14:0] counted;
+    logic [3:0]  count;
+
+    assign counted = rot_q ? therm_q : fixed;
 
     always_comb begin
         count = '0;
         for (int i = 0; i < 15; i++)
-            count = count + {3'b000, fixed[i]};
+            count = count + {3'b000, counted[i]};
     end
 
     // integrators at fs
