@@ -1,4 +1,4 @@
-"""Decimator benches in Icarus: the self-checking bench around the model, and the reset test."""
+"""Decimator and pointer benches in Icarus: the self-checking benches, and the reset tests."""
 
 import argparse
 import os
@@ -10,17 +10,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "saunify_decimator.sv"
+POINTER = ROOT / "rtl" / "saunify_pointer.sv"
 MODEL = ROOT / "model" / "saunify_model.sv"
 TIMEOUT = 600
 
 # amplitude in V peak differential (full scale 0.8 V), frequency in Hz,
-# bubble flips per thousand codes, seed
+# bubble flips per thousand codes, seed; rotate = 1 runs the model with
+# threshold rotation and the decimator with rot high, directed = 1 feeds
+# blocks at every start instead of the model's codes, with rot toggled
+# toggle times per thousand codes
 CASES = {
     "peak_sndr_level": dict(amplitude=0.64, frequency=1000, bubbles=20, seed=1),
     "near_full_scale": dict(amplitude=0.75, frequency=125, bubbles=20, seed=2),
     "idle": dict(amplitude=0.0, frequency=1000, bubbles=0, seed=3),
+    "rotated_peak": dict(amplitude=0.64, frequency=1000, bubbles=20, seed=4, rotate=1),
+    "rotated_idle": dict(amplitude=0.0, frequency=1000, bubbles=0, seed=5, rotate=1),
+    "rotated_blocks": dict(amplitude=0.0, frequency=1000, bubbles=0, seed=6, rotate=1, directed=1, toggle=10),
 }
 CYCLES = 8192
+POINTER_SEED = 1
+POINTER_CYCLES = 4000
 
 
 def work_folder(mode):
@@ -56,7 +65,7 @@ def simulate(executable, plusargs, names, log):
     return figures, result.stdout
 
 
-def run_bench(model):
+def run_decimator_bench(model):
     folder = work_folder("bench")
     executable = folder / "decimator_tb.vvp"
     compile_bench([ROOT / "benches" / "decimator_tb.sv", model, RTL], executable)
@@ -64,38 +73,76 @@ def run_bench(model):
     outputs = failures = 0
     for name, case in CASES.items():
         plusargs = dict(case, cycles=CYCLES)
-        figures, stdout = simulate(executable, plusargs, ["outputs", "failures"], folder / f"{name}.log")
+        figures, stdout = simulate(executable, plusargs, ["outputs", "altered", "failures"], folder / f"{name}.log")
         if figures["outputs"] == 0:
             raise RuntimeError(f"case {name} gave no output")
+        # a rotated case that the majority would not alter proves nothing
+        if case.get("rotate") and figures["altered"] == 0:
+            raise RuntimeError(f"case {name} has no code that the bubble correction alters")
         for line in stdout.splitlines():
-            if line.startswith(("mismatch", "valid after", "only")):
+            if line.startswith(("mismatch", "valid after", "only", "no block")):
                 print(f"{name}: {line}")
-        print(f"case {name}: {figures['outputs']} outputs, {figures['failures']} failures")
+        altered = f", {figures['altered']} codes the majority would alter" if case.get("rotate") else ""
+        print(f"case {name}: {figures['outputs']} outputs{altered}, {figures['failures']} failures")
         outputs += figures["outputs"]
         failures += figures["failures"]
+    return outputs, failures
 
+
+def run_pointer_bench():
+    folder = work_folder("bench")
+    executable = folder / "pointer_tb.vvp"
+    compile_bench([ROOT / "benches" / "pointer_tb.sv", POINTER], executable)
+
+    names = ["sums_of_15", "sums_of_29", "rot_drops", "cycles", "failures"]
+    plusargs = dict(seed=POINTER_SEED, cycles=POINTER_CYCLES)
+    figures, stdout = simulate(executable, plusargs, names, folder / "pointer.log")
+    for line in stdout.splitlines():
+        if line.startswith(("mismatch", "cases not reached")):
+            print(f"pointer: {line}")
+    print(f"pointer: {figures['cycles']} cycles, p + ones = 15 {figures['sums_of_15']} times, "
+          f"= 29 {figures['sums_of_29']} times, rot dropped {figures['rot_drops']} times")
+    return figures["failures"]
+
+
+def run_bench(model):
+    outputs, decimator_failures = run_decimator_bench(model)
+    pointer_failures = run_pointer_bench()
     print(f"outputs = {outputs}")
-    print(f"failures = {failures}")
+    print(f"decimator_failures = {decimator_failures}")
+    print(f"pointer_failures = {pointer_failures}")
+    print(f"failures = {decimator_failures + pointer_failures}")
 
 
 def run_reset():
     folder = work_folder("reset")
-    executable = folder / "decimator_reset_tb.vvp"
-    compile_bench([ROOT / "benches" / "decimator_reset_tb.sv", RTL], executable)
+    tests = {
+        "decimator": ([ROOT / "benches" / "decimator_reset_tb.sv", RTL], "outputs"),
+        "pointer": ([ROOT / "benches" / "pointer_reset_tb.sv", POINTER], "moves"),
+    }
+    figures = {}
+    for part, (sources, activity) in tests.items():
+        executable = folder / f"{part}_reset_tb.vvp"
+        compile_bench(sources, executable)
+        names = [activity, "reset_errors", "unknown_outputs"]
+        figures[part], stdout = simulate(executable, {}, names, folder / f"{part}.log")
+        for line in stdout.splitlines():
+            if line.startswith(("unknown output", "outputs not cleared")):
+                print(f"{part}: {line}")
+        if figures[part][activity] == 0:
+            raise RuntimeError(f"{part}: no {activity} after reset release")
 
-    names = ["outputs", "reset_errors", "unknown_outputs"]
-    figures, stdout = simulate(executable, {}, names, folder / "reset.log")
-    for line in stdout.splitlines():
-        if line.startswith(("unknown output", "outputs not cleared")):
-            print(line)
-    if figures["outputs"] == 0:
-        raise RuntimeError("no output after reset release")
-    for name in names:
-        print(f"{name} = {figures[name]}")
+    print(f"outputs = {figures['decimator']['outputs']}")
+    print(f"moves = {figures['pointer']['moves']}")
+    reset_errors = sum(part["reset_errors"] for part in figures.values())
+    print(f"reset_errors = {reset_errors}")
+    for part in tests:
+        print(f"{part}_unknown_outputs = {figures[part]['unknown_outputs']}")
+    print(f"unknown_outputs = {sum(part['unknown_outputs'] for part in figures.values())}")
 
     # a register that reset leaves at a known but wrong value is not an
     # unknown output, so it stops the bench instead
-    if figures["reset_errors"] != 0:
+    if reset_errors != 0:
         raise RuntimeError("outputs not cleared while reset is asserted")
 
 

@@ -8,29 +8,36 @@ module decimator_reset_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        rot = 1'bx;
     logic [14:0] therm = 'x;
     logic [21:0] data;
     logic        valid;
 
-    saunify_decimator dut (.clk(clk), .rst_n(rst_n), .therm(therm), .data(data), .valid(valid));
+    saunify_decimator dut (.clk(clk), .rst_n(rst_n), .rot(rot), .therm(therm), .data(data), .valid(valid));
 
     always #HalfPeriod clk = ~clk;
 
     // inputs
-    // Each pattern is held, stepped or random, and the thermometer is
-    // unknown while reset is asserted, as after power-up.
+    // Each pattern is held, stepped or random, and the thermometer and rot
+    // are unknown while reset is asserted, as after power-up.
     localparam int Held = 0, Random = 1, Stepped = 2;
     int pattern = Held;
     int seed = 11;
     logic [14:0] level = '0;
+    logic        rot_level = 1'b0;
 
     always @(negedge clk) begin
-        if (!rst_n) therm <= 'x;
-        else case (pattern)
-            Held:    therm <= level;
-            Random:  therm <= 15'($urandom(seed));
-            Stepped: therm <= ($urandom(seed) % 4 == 0) ? ~therm : therm;
-        endcase
+        if (!rst_n) begin
+            therm <= 'x;
+            rot <= 1'bx;
+        end else begin
+            rot <= rot_level;
+            case (pattern)
+                Held:    therm <= level;
+                Random:  therm <= 15'($urandom(seed));
+                Stepped: therm <= ($urandom(seed) % 4 == 0) ? ~therm : therm;
+            endcase
+        end
     end
 
     // output checks
@@ -81,8 +88,9 @@ module decimator_reset_tb;
         level = 15'h7fff;
         release_reset(1500ns, 4 * Ratio + 7);
 
-        // mid-run resets at several offsets from the clock edge
+        // mid-run resets at several offsets from the clock edge, rot high
         pattern = Random;
+        rot_level = 1'b1;
         assert_reset(10ns, 2);
         release_reset(3906.25ns, 3 * Ratio + 30);
 
@@ -98,8 +106,9 @@ module decimator_reset_tb;
         #500ns rst_n = 1'b1;
         repeat (4 * Ratio) @(posedge clk);
 
-        // reset held over many output periods with random inputs
+        // reset held over many output periods with random inputs, rot low
         pattern = Random;
+        rot_level = 1'b0;
         assert_reset(100ns, 2 * Ratio);
         release_reset(7000ns, 4 * Ratio);
 
