@@ -1,10 +1,11 @@
-# ORFS configuration of the decimator, sky130hd
+# ORFS configuration of the logic (decimator and pointer), sky130hd
 # SAUNIFY_ROOT is set by flow/decimator_flow.py
-export DESIGN_NAME = saunify_decimator
-export DESIGN_NICKNAME = saunify_decimator
+export DESIGN_NAME = saunify_digital
+export DESIGN_NICKNAME = saunify_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(SAUNIFY_ROOT)/rtl/saunify_decimator.sv
+export VERILOG_FILES = $(SAUNIFY_ROOT)/rtl/saunify_decimator.sv $(SAUNIFY_ROOT)/rtl/saunify_pointer.sv \
+	$(SAUNIFY_ROOT)/rtl/saunify_digital.sv
 export SDC_FILE = $(SAUNIFY_ROOT)/flow/constraint.sdc
 
 # floorplan

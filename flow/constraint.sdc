@@ -1,4 +1,4 @@
-# decimator constraints, functional mode
+# logic constraints (decimator and pointer), functional mode
 
 # The product clock is 128 kHz. We close at 10 MHz so that the netlist keeps
 # wide setup margin at the slow corner without costing area.
@@ -8,7 +8,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-# rst_n is retimed by two flops inside, so only those see it arrive
+# rst_n is retimed by two flops inside each block, so only those see it arrive
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs

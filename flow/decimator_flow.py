@@ -1,4 +1,4 @@
-"""Decimator through the stock OpenROAD flow on sky130hd, with routing checks and timing at each corner."""
+"""Decimator and pointer through the stock OpenROAD flow on sky130hd, with routing checks and timing at each corner."""
 
 import math
 import os
@@ -12,7 +12,7 @@ from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = "saunify_decimator"
+DESIGN = "saunify_digital"
 PLATFORM = "sky130hd"
 TIMEOUT = 1800
 PERIOD_NS = 100.0  # the clock period of the SDC
@@ -174,7 +174,7 @@ if __name__ == "__main__":
     try:
         main()
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"decimator flow: {error}", file=sys.stderr)
+        print(f"logic flow: {error}", file=sys.stderr)
         status = 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")

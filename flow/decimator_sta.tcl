@@ -1,10 +1,10 @@
-# sign-off timing of the routed decimator at one corner
+# sign-off timing of the routed logic (decimator and pointer) at one corner
 # reads LIBERTY, NETLIST, SPEF, SDC and REPORT from the environment
 set sta_recovery_removal_checks_enabled 1
 
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
-link_design saunify_decimator
+link_design saunify_digital
 read_sdc $env(SDC)
 read_spef $env(SPEF)
 set_propagated_clock [all_clocks]
