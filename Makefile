@@ -8,9 +8,9 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/saunify_
 # drawn cells simulated from their merged extraction (extracted = in signoff/saunify.toml)
 MERGED := build/extracted_merged/saunify_comparator.spice build/extracted_merged/saunify_quantizer.spice
 
-.PHONY: all netlist layout extracted clean
+.PHONY: all netlist layout extracted cosim clean
 
-all: netlist layout extracted
+all: netlist layout extracted cosim
 
 netlist: $(NETLISTS)
 
@@ -50,6 +50,13 @@ build/extracted/saunify_quantizer.spice: build/layout/saunify_quantizer.gds cell
 build/extracted_merged/%.spice: build/extracted/%.spice layout/merge_extracted.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/merge_extracted.py $< $@
+
+# the pointer as Icarus code for ngspice's d_cosim (simulation="ivlng")
+cosim: build/cosim/saunify_pointer_cosim
+
+build/cosim/saunify_pointer_cosim: benches/saunify_pointer_cosim.sv rtl/saunify_pointer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 clean:
 	rm -rf build
