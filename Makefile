@@ -80,12 +80,12 @@ model: netlist layout extracted
 test-modes: netlist layout extracted
 	signoff sim signoff/saunify.toml test_modes --corner ss,ff --samples 0
 
-# decimator bench and reset test in Icarus
+# decimator and pointer benches and reset tests in Icarus
 decimator:
 	$(PYTHON) benches/decimator.py bench
 	$(PYTHON) benches/decimator.py reset
 
-# decimator through the stock OpenROAD flow, in build/decimator/flow
+# decimator and pointer through the stock OpenROAD flow, in build/decimator/flow
 decimator-flow:
 	$(PYTHON) flow/decimator_flow.py
 

@@ -223,16 +223,43 @@ The first three outputs after reset are partial sums while the filter fills.
 |---|---|---|---|
 | clk | in | 1 | modulator clock, 128 kHz, sampled on the rising edge |
 | rst_n | in | 1 | asynchronous reset, active low, release retimed inside |
+| rot | in | 1 | threshold rotation; registered with the code, and while high the plain ones count is taken |
 | therm | in | 15 | thermometer code D[14:0] from the level shifters |
 | data | out | 22 | sinc3 output, unsigned, 0 to 3,932,160, at fs / 64 = 2 kS/s |
 | valid | out | 1 | high for one clock when data takes a new value |
 
+With threshold rotation the latches that fire form a block that may start at
+any latch and wrap from D14 to D0, which the majority would alter (a block
+starting at D1 gains a one, codes 1 and 14 lose or gain one), so with rot high
+the decimator counts the ones of D as they are.
+
+rtl/saunify_pointer.sv holds the rotation pointer on the same clock and code.
+At each rising edge it registers p = (p + ones of D) mod 15, formed as a 5-bit
+sum less 15 when it reaches 15, and the one-hot of that p on sel with its
+complement on selb, each straight from a flip-flop, so no decode glitch reaches
+the rotator's switches. Reset and rot low hold p at 0 (sel = 1). The
+decimator and the pointer are routed together under rtl/saunify_digital.sv.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 each | as the decimator's |
+| rot | in | 1 | rotation on; low holds p at 0 from the next edge |
+| therm | in | 15 | D[14:0], held from the strobe through the rising edge |
+| p | out | 4 | pointer, 0 to 14 |
+| sel, selb | out | 15 each | one-hot of p and its complement, to the rotator |
+
 The testbench drives the decimator from the real-number model, with seeded
 single-bit flips in 2 % of the codes so that the bubble correction is
 exercised, and compares every output with its own sinc3, written as a direct
-convolution with the 190-tap impulse response. The reset test releases and
+convolution with the 190-tap impulse response. Three more cases run with rot
+high: the model with rotation at the peak level and at zero input, and blocks
+of every count at every start, with rot toggled, checked against the plain
+ones count. The pointer's bench checks p, sel and selb every cycle against its
+own pointer over p + ones = 15 and 29, codes 0 and 15, rot dropped while
+running, and 4,000 seeded codes. The reset test releases and
 asserts reset at several offsets from the clock edge, with D unknown while
-reset is held, and counts any X or Z on data or valid after the first release.
+reset is held, and counts any X or Z on data or valid after the first release;
+the pointer's reset test does the same for p, sel and selb.
 The flow script runs the stock OpenROAD-flow-scripts on sky130hd with the slow
 (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, then KLayout DRC,
 an antenna check, and OpenSTA with one library at a time on the routed netlist
@@ -265,8 +292,9 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make model` | the model bench at tt, with its block runs |
-| `make decimator` | the decimator testbench and reset test in Icarus |
-| `make decimator-flow` | the decimator through the OpenROAD flow, in build/decimator/flow |
+| `make decimator` | the decimator and pointer testbenches and reset tests in Icarus |
+| `make decimator-flow` | the decimator and pointer through the OpenROAD flow, in build/decimator/flow |
+| `make cosim` | the pointer compiled for ngspice's d_cosim (simulation="ivlng"), in build/cosim |
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
 | `make test-modes` | the production test modes on the whole modulator at ss and ff (six transistor runs, outside CI) |
@@ -312,8 +340,8 @@ number of corners signoff starts side by side.
 | cells/ | leaf cells as xschem schematics drawn with wires, the input select, integrators, quantizer and modulator as SPICE |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script of the core picture |
 | model/ | real-number model of the modulator and its record bench (SystemVerilog, Icarus) |
-| rtl/ | the decimator (SystemVerilog) |
-| flow/ | the decimator's OpenROAD flow script, configuration and constraints |
+| rtl/ | the decimator, the rotation pointer and their top (SystemVerilog) |
+| flow/ | the logic's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks, the modulator, test-mode, model, OTA1 offset and decimator bench scripts, the crossing corners |
 | saunify/ | measurement code (mean code, physical range of a run, spectrum, SNDR and tones, block runs for the model, the model against the transistors, bubble correction of rotated codes, the test modes' known levels and decimator codes, the machine-wide simulator slots) |
 | tests/ | tests of the measurement code, cases in tests/cases, planted faults in tests/faults |

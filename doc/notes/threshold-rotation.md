@@ -96,3 +96,13 @@ the model, so it removes the largest gap between the drawn array and the
 mismatch row. The cost is in simulation time more than in area or power. A
 first transistor step would be the shifter alone on the drawn string with the
 15 comparators, judged on threshold settling at the strobe.
+
+## Failure: the pointer hung the transient in d_cosim
+The first wrapper for the transistor runs put p, sel and selb on one output
+vector of 34 bits. ngspice stopped advancing at the start of the transient
+and never finished, with no message. ivlng keeps the value of each port in one
+32-bit word, and a port of more bits hangs it: with a plain assignment from
+input to output, 18 in and 32 out ran, 18 in and 33 out hung, and 3 in and 34
+out hung. The wrapper now has 18 bits in and 30 out (sel and selb); p is the
+index of the high sel line, which is what the rotation check needs.
+tests/test_pointer_cosim.py runs the wrapper in ngspice with a 60 s limit.
