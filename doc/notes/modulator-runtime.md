@@ -160,6 +160,43 @@ prints reruns. It did not prevent all: at the crossing of ff devices with high
 resistors and caps (1.9 V, 105 C), zero input, AVDD jumped to 2.27 V at
 1582.3 us (cycle 202) with rshunt in place, and the rerun on Sparse was clean.
 
+## The jump at ff with high resistors and caps, traced
+The crossing was run once more on commit eb71136 to find the node that leads
+the jump: ff, 1.9 V, 105 C, high resistors and caps, zero input, the bench's
+own deck (`deck()` of benches/modulator.py) for 224 cycles (24 settling, 200
+counted), on KLU with the bench's options and its range stops, every node and
+source current saved. Only `interp` was left out, so that every time point
+was kept; it acts on the output alone, and a 6-cycle deck gave the same 591
+time points and 4000 iterations with and without it. The run took 379 CPU s
+(22,140 time points, 126,839 iterations).
+
+The jump did not recur. The run went to the end without a stop, and every
+node stayed in range: AVDD 1.899 to 1.900 V, VCM 0.722 to 0.780 V and the
+string taps 0.34 to 1.24 V while counted, and each resistor's contact nodes
+stayed between its taps. ng held at 0.517 V and pg between 0.834 and 0.835 V.
+The mean code was 0.01 (0.067 % FS), and the traced loop had settled by
+cycle 11. Since the run of 744530b, the drawn row's extraction, the test-mode
+decoder and the redrawn leaves have changed the netlist. KLU now takes another
+path, so the node that led the recorded jump cannot be named from this run.
+
+One node did move abnormally. In the clock generator, nor2_m lies between the
+two series PMOS of the NOR gate that drives x2. In cycles 2, 9, 13 and 126 it
+fell from about 0.9 V to -3 V in one time step of 9 to 49 ns just after the
+rising CLK edge, at the start of P1. It reached -3.4 to -4.5 V, relaxed to
+-0.75 V by the end of P1 and returned to AVDD at the falling edge. Below about 0.4 V
+both PMOS are off and the node floats. A swing of 1.9 V cannot couple it
+there, so this is an integration error that the loose trtol lets through on a
+node that nothing holds. The string taps of the earlier jumps are held only
+weakly as well. The error stayed in that node: x2 held within 25 mV of 0 V
+through each event, and the run stayed in range. The clock generator's other
+stack nodes stayed within what coupling and the junctions allow: q_m and qb_m
+of its SR latch rose to 2.33 V, 0.43 V above AVDD, and i_m fell to -0.32 V.
+
+Not done: the deck of 744530b was not run again, so the leading node of the
+recorded jump is still unknown. There were no runs at half scale or without
+the range stops (no stop fired). No option was added, and the bench's range
+check and its rerun on Sparse stay.
+
 ## Slots
 signoff starts every corner and sample of a command bench side by side, and
 each modulator run starts three ngspice runs, so CI had 24 or more runs on 8
