@@ -6,7 +6,8 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/saunify_*.tcl))
 # drawn cells simulated from their merged extraction (extracted = in signoff/saunify.toml)
-MERGED := build/extracted_merged/saunify_comparator.spice build/extracted_merged/saunify_quantizer.spice
+MERGED := build/extracted_merged/saunify_comparator.spice build/extracted_merged/saunify_quantizer.spice \
+	build/extracted_merged/saunify_quantizer_rot.spice
 
 .PHONY: all netlist layout extracted clean
 
@@ -26,6 +27,8 @@ layout: $(LAYOUTS)
 # the quantizer places the cells of the other scripts
 build/layout/saunify_quantizer.gds: build/layout/saunify_comparator.gds build/layout/saunify_levelshift.gds \
 	build/layout/saunify_string.gds
+build/layout/saunify_quantizer_rot.gds: build/layout/saunify_comparator.gds build/layout/saunify_levelshift.gds \
+	build/layout/saunify_string.gds build/layout/saunify_rotator.gds
 
 # each script draws its cell in the current folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -34,7 +37,7 @@ build/layout/%.gds: layout/%.tcl
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no layout $@"; tail -20 $(dir $@)$*.log; exit 1; }
 
-extracted: $(MERGED)
+extracted: $(MERGED) build/extracted/saunify_rotator.spice
 
 # Magic's extraction, matched and with the schematic's port order
 .PRECIOUS: build/extracted/%.spice
@@ -45,6 +48,14 @@ build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
 build/extracted/saunify_quantizer.spice: build/layout/saunify_quantizer.gds cells/saunify_quantizer.spice \
 	build/netlist/saunify_comparator.spice build/netlist/saunify_levelshift.spice build/netlist/saunify_string.spice
 	signoff extract signoff/saunify_quantizer.toml saunify_quantizer
+
+build/extracted/saunify_quantizer_rot.spice: build/layout/saunify_quantizer_rot.gds cells/saunify_quantizer_rot.spice \
+	cells/saunify_rotator.spice build/netlist/saunify_comparator.spice build/netlist/saunify_levelshift.spice \
+	build/netlist/saunify_string.spice
+	signoff extract signoff/saunify_quantizer.toml saunify_quantizer_rot
+
+build/extracted/saunify_rotator.spice: build/layout/saunify_rotator.gds cells/saunify_rotator.spice
+	signoff extract signoff/saunify_quantizer.toml saunify_rotator
 
 # parallel fingers merged and shorted dummies dropped, for shorter transients
 build/extracted_merged/%.spice: build/extracted/%.spice layout/merge_extracted.py
