@@ -143,15 +143,10 @@ proc resrow {name l nx x y} {
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_1p41 $name w 1.41 l $l nx $nx guard 1
     select cell $name
     clockwise 90
-    select cell $name
-    lassign [box values] bx1 by1
-    box 0 0 0 0
-    gencell_ring_origin $name $x $y $bx1 $by1
-}
-proc gencell_ring_origin {name x y bx1 by1} {
     # after the turn the ring's centre line is at the origin and the box
     # reaches past it by the implant
     select cell $name
+    lassign [box values] bx1 by1
     move to [s [expr {$x + $bx1 / 200.0}]] [s [expr {$y + $by1 / 200.0}]]
     select clear
 }
