@@ -1,4 +1,8 @@
-"""Modulator bench: mean code at zero and +-half scale, three single-threaded ngspice runs."""
+"""Modulator bench: mean code at zero and +-half scale, three single-threaded ngspice runs.
+
+With --rot the modulator with threshold rotation runs with ROT high, its pointer
+in Icarus through d_cosim, and every counted cycle is checked against the pointer.
+"""
 
 import argparse
 import os
@@ -10,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saunify import meancode, rangecheck, settling, slots  # noqa: E402
+from saunify import meancode, rangecheck, rotation, settling, slots  # noqa: E402
 
 PERIOD = 1 / 128e3
 STEPS_PER_PERIOD = 32
@@ -36,6 +40,22 @@ TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.
            "xmod.xbias.pg"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
 ABOVE_LEAVES = ["saunify_inputsel", "saunify_integrator1", "saunify_integrator2", "saunify_modulator"]
+ROT_LEAVES = ["saunify_inputsel", "saunify_integrator1", "saunify_integrator2", "saunify_modulator_rot"]
+POINTER = ROOT / "build" / "cosim" / "saunify_pointer_cosim"
+# The pointer's reset is released in the first clock period, once the supplies
+# are up; it retimes the release by two clock edges. ROT rises with AVDD.
+POINTER_DECK = """
+* pointer: logic in Icarus through d_cosim, select lines on AVDD levels
+VROT rot 0 pwl(0 0 {ramp} {{vdd}})
+VRSTN rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+ain [{logic_in}] [{logic_in_d}] tocosim
+.model tocosim adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+aptr [{logic_in_d}] [{logic_out_d}] ptr
+.model ptr d_cosim simulation="ivlng" sim_args=["{pointer}"]
+aout [{logic_out_d}] [{logic_out}] fromcosim
+.model fromcosim dac_bridge out_low=0 out_high={{vdd}}
+"""
+SELECT = [f"sel{line}" for line in range(15)]
 DECK = """* saunify modulator, mean code at {vin} V
 .include {header}
 .include {netlist}
@@ -65,8 +85,8 @@ RTEST1 test1_src test1 1k
 VTEST0 test0_src 0 {test0}
 RTEST0 test0_src test0 1k
 
-XMOD vinp vinn clk test1 test0 vref {bits} avdd 0 saunify_modulator
-
+XMOD vinp vinn clk test1 test0 vref {bits} avdd 0 {modulator}
+{pointer}
 * decimator input load
 {loads}
 
@@ -83,12 +103,12 @@ RQREF qref 0 1e15
 .control
 save {saves}
 {stops}
-run
+{xtrtol}run
 rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt {saves_bits}
-wrdata nodes.txt {saves_traced}
+{save_select}wrdata nodes.txt {saves_traced}
 meas tran qdd_a find v(qdd) at={t_first}
 meas tran qdd_b find v(qdd) at={t_last}
 meas tran qref_a find v(qref) at={t_first}
@@ -103,11 +123,23 @@ def test_pin(level, ramp=RAMP):
     return f"pwl(0 0 {ramp:.4e} {{vdd}})" if level == "1" else "dc 0"
 
 
-def deck(vin, settle, count, env, options=OPTIONS, mode="00"):
+def pointer_lines(period):
+    """The pointer's d_cosim element and bridges; vectors from the highest bit down."""
+    logic_in = [f"d{bit}" for bit in range(14, -1, -1)] + ["rot", "rst_n", "clk"]
+    logic_out = [f"selb{line}" for line in range(14, -1, -1)] + [f"sel{line}" for line in range(14, -1, -1)]
+    return POINTER_DECK.format(
+        ramp=f"{RAMP:.4e}", release=f"{0.5 * period:.6e}", release_end=f"{0.5 * period + 2e-9:.6e}",
+        logic_in=" ".join(logic_in), logic_in_d=" ".join(f"x_{name}" for name in logic_in),
+        logic_out_d=" ".join(f"x_{name}" for name in logic_out), logic_out=" ".join(logic_out),
+        pointer=POINTER)
+
+
+def deck(vin, settle, count, env, options=OPTIONS, mode="00", rot=False):
     period = PERIOD
     cycles = settle + count
     bits = " ".join(f"d{bit}" for bit in range(15))
-    above = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ABOVE_LEAVES)
+    selects = " ".join(SELECT) + " " + " ".join(f"selb{line}" for line in range(15))
+    above = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in (ROT_LEAVES if rot else ABOVE_LEAVES))
     # A run that leaves the physical range after the ramp stops there; the range
     # check after the run judges it as before.
     ranges = rangecheck.physical_ranges(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"]))
@@ -128,11 +160,16 @@ def deck(vin, settle, count, env, options=OPTIONS, mode="00"):
         clock_delay=f"{period - 1e-9:.6e}",
         half_w=f"{period / 2 - 2e-9:.6e}",
         period=f"{period:.6e}",
-        bits=bits,
+        bits=f"{bits} {selects}" if rot else bits,
+        modulator="saunify_modulator_rot" if rot else "saunify_modulator",
+        pointer=pointer_lines(period) if rot else "",
+        # ngspice sets trtol to 1 in a circuit with XSPICE devices unless xtrtol is set
+        xtrtol="set xtrtol=40\n" if rot else "",
+        save_select=f"wrdata select.txt {' '.join(f'v({name})' for name in SELECT)}\n" if rot else "",
         loads="\n".join(f"CD{bit} d{bit} 0 5f" for bit in range(15)),
         step=f"{period / STEPS_PER_PERIOD:.6e}",
         stop=f"{(cycles + 1 / STEPS_PER_PERIOD) * period:.6e}",
-        saves=" ".join(f"v({name})" for name in bits.split() + TRACED) + " v(qdd) v(qref)",
+        saves=" ".join(f"v({name})" for name in bits.split() + TRACED + (SELECT if rot else [])) + " v(qdd) v(qref)",
         saves_traced=" ".join(f"v({name})" for name in TRACED),
         saves_bits=" ".join(f"v({name})" for name in bits.split()),
         t_first=f"{settle * period:.6e}",
@@ -154,7 +191,7 @@ def simulate(work, levels, settings, env, options, suffix, modes=None):
     for name in levels:
         print(f"run {name}{suffix}: {settings.settle + settings.count} cycles, queued for a slot", file=sys.stderr, flush=True)
     codes = slots.run_ngspice({folders[name]: deck(vin, settings.settle, settings.count, env, options,
-                                                   modes.get(name, "00"))
+                                                   modes.get(name, "00"), getattr(settings, "rot", False))
                                for name, vin in levels.items()})
     for name in levels:
         print(f"run {name}{suffix}: done", file=sys.stderr, flush=True)
@@ -211,7 +248,27 @@ def run_settings():
     # modulator run time)
     parser.add_argument("--settle", type=int, default=24)
     parser.add_argument("--count", type=int, default=200)
+    parser.add_argument("--rot", action="store_true", help="the modulator with threshold rotation, ROT high")
     return parser.parse_args()
+
+
+def rotation_check(folder, vdd, settings):
+    """Counted cycles whose fired latches are not the block at the traced pointer; pointer values seen."""
+    bits = meancode.read_samples(folder / "samples.txt")
+    select = meancode.read_samples(folder / "select.txt")
+    first, last = settings.settle, settings.settle + settings.count
+    patterns, pointers = [], []
+    for row_bits, row_select in zip(bits, select):
+        cycle = (row_bits[0] - SAMPLE_PHASE * PERIOD) / PERIOD
+        index = round(cycle)
+        if abs(cycle - index) < 1e-3 and first <= index < last:
+            if abs(row_select[0] - row_bits[0]) > 1e-12:
+                raise meancode.MeasurementError(f"{folder.name}: select and latch samples at different times")
+            patterns.append([int(level > 0.5 * vdd) for level in row_bits[1:]])
+            pointers.append(rotation.pointer_from_select(row_select[1:], vdd))
+    if len(patterns) != settings.count:
+        raise meancode.MeasurementError(f"{folder.name}: {len(patterns)} cycles checked, not {settings.count}")
+    return rotation.rotation_errors(patterns, pointers), len(set(pointers))
 
 
 def main():
@@ -224,6 +281,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     errors = {}
+    rotation_errors = 0
     supply = []
     reference = []
     duration = settings.count * PERIOD
@@ -235,7 +293,13 @@ def main():
         print(f"mean_code_error_pct_{name} = {abs(errors[name]):.4f}")
         print(f"settled_cycle_{name} = {settled_cycle(folders[name], settings)}")
         counted = [row for row in rows if row[0] >= settings.settle * PERIOD]
-        print(f"bubbles_{name} = {meancode.bubbles(counted, vdd)}")
+        if settings.rot:
+            errors_rot, seen = rotation_check(folders[name], vdd, settings)
+            rotation_errors += errors_rot
+            print(f"rotation_errors_{name} = {errors_rot}")
+            print(f"pointer_values_{name} = {seen}")
+        else:
+            print(f"bubbles_{name} = {meancode.bubbles(counted, vdd)}")
         supply.append(-(figure(log, "qdd_b") - figure(log, "qdd_a")) / duration)
         reference.append(-(figure(log, "qref_b") - figure(log, "qref_a")) / duration)
         points = figure(log, "Transient timepoints")
@@ -249,7 +313,12 @@ def main():
     print(f"supply_current_ua = {1e6 * max(supply):.3f}")
     print(f"vref_current_ua = {1e6 * max(reference):.3f}")
     print(f"reruns = {len(rejected)}")
+    if settings.rot:
+        # every run fails on a broken block; the figure is also a row
+        print(f"rotation_errors = {rotation_errors}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    if settings.rot and rotation_errors:
+        sys.exit(f"{rotation_errors} cycles broke the rotation")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,8 @@ Vp1d p1ds 0 pulse(0 {vdd} 20n {tr} {tr} {half-32n} {period})
 Vp1db p1dbs 0 pulse({vdd} 0 20n {tr} {tr} {half-32n} {period})
 Vp2 p2s 0 pulse(0 {vdd} {half+20n} {tr} {tr} {half-52n} {period})
 Vp2b p2bs 0 pulse({vdd} 0 {half+20n} {tr} {tr} {half-52n} {period})
-Vstb stbs 0 pulse(0 {vdd} {half+60n} {tr} {tr} {half-12n} {period})
+* the strobe as the clock generator places it at ss, 150 ns after P2
+Vstb stbs 0 pulse(0 {vdd} {half+170n} {tr} {tr} {half-122n} {period})
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
 Rp1d p1ds p1d 1k
@@ -23,15 +24,16 @@ Rp2 p2s p2 1k
 Rp2b p2bs p2b 1k
 Rstb stbs stb 1k
 
-* integrator 2 stand-in, half a threshold step (53.6 mV) past latch 14's
-* threshold (T21 - T7), sign flipped for the second decision; latches 0 to 13
-* are above theirs. At ss the row's kick on the string leaves T21 - T7 about
-* 38 mV low at the strobe, so a step of 0.5 mV does not flip latch 14.
+* integrator 2 stand-in, 0.5 mV past latch 14's resting threshold (T21 - T7
+* before the row's kick), sign flipped for the second decision; latches 0 to
+* 13 are above theirs. The resting taps come from the operating point.
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
-Binp inps 0 v = v(xq.t21) + 26.78m*v(sign)
-Binn inns 0 v = v(xq.t7) - 26.78m*v(sign)
+Vthr thr 0 0
+Vmid mid 0 0.75
+Binp inps 0 v = v(mid) + v(thr)/2 + 0.25m*v(sign)
+Binn inns 0 v = v(mid) - v(thr)/2 - 0.25m*v(sign)
 Rinp inps inp 10k
-Rinn inns inn 10k
+Rinn inn inns 10k
 
 xq inp inn
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14
@@ -97,9 +99,190 @@ xcu2n14 vg ln14 sky130_fd_pr__cap_mim_m3_1 W=4.07 L=4.07 MF=1
 
 .option num_threads=1
 .control
-save vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14
+* resting taps, before any kick
+op
+let thr0 = v(xq.t21) - v(xq.t7)
+let mid0 = (v(xq.t21) + v(xq.t7))/2
+alter vthr dc = $&thr0
+alter vmid dc = $&mid0
+echo "resting_threshold_14_mv = $&thr0"
+save vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.t7 xq.t8 xq.t9 t10 xq.t11 xq.t12 xq.t13 vcm xq.t15 xq.t16 xq.t17 t18 xq.t19 xq.t20 xq.t21
 tran 0.5n 15.7u 0 2n
-linearize vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14
+linearize vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.t7 xq.t8 xq.t9 t10 xq.t11 xq.t12 xq.t13 vcm xq.t15 xq.t16 xq.t17 t18 xq.t19 xq.t20 xq.t21
+
+* largest tap-pair error at both strobes against its resting value, the
+* operating point at which the transient starts
+let strobe1 = floor((3.90625u + 170n)/0.5n)
+let strobe2 = floor((7.8125u + 3.90625u + 170n)/0.5n)
+let tap_worst = 0
+let tap_worst_pair = -1
+let pair = xq.t7 - xq.t21
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 0
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 0
+end
+let pair = xq.t8 - xq.t20
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 1
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 1
+end
+let pair = xq.t9 - xq.t19
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 2
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 2
+end
+let pair = t10 - t18
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 3
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 3
+end
+let pair = xq.t11 - xq.t17
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 4
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 4
+end
+let pair = xq.t12 - xq.t16
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 5
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 5
+end
+let pair = xq.t13 - xq.t15
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 6
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 6
+end
+let pair = vcm - vcm
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 7
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 7
+end
+let pair = xq.t15 - xq.t13
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 8
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 8
+end
+let pair = xq.t16 - xq.t12
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 9
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 9
+end
+let pair = xq.t17 - xq.t11
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 10
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 10
+end
+let pair = t18 - t10
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 11
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 11
+end
+let pair = xq.t19 - xq.t9
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 12
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 12
+end
+let pair = xq.t20 - xq.t8
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 13
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 13
+end
+let pair = xq.t21 - xq.t7
+let err = 1000*abs(pair[strobe1] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 14
+end
+let err = 1000*abs(pair[strobe2] - pair[0])
+if err > tap_worst
+  let tap_worst = err
+  let tap_worst_pair = 14
+end
+echo "tap_error_pair = $&tap_worst_pair"
+echo "tap_error_at_strobe_mv = $&tap_worst"
 
 * Both decisions are read as P2 starts to fall, 3.82 us after the strobe.
 let first = floor((7.8125u - 30n)/0.5n)

@@ -77,3 +77,37 @@ def rotated_block(pointer, ones):
     bits = np.zeros(LEVELS, dtype=int)
     bits[(pointer + np.arange(ones)) % LEVELS] = 1
     return bits
+
+
+def pointer_from_select(levels, vdd):
+    """Pointer value of one sample of the select lines SEL0 .. SEL14: the one line high."""
+    high = [index for index, level in enumerate(levels) if level > 0.5 * vdd]
+    if len(high) != 1:
+        raise MeasurementError(f"select lines not one-hot: {len(high)} high")
+    return high[0]
+
+
+def block_holds(bits, pointer):
+    """True if the latches that fired are the block of ones(bits) from latch `pointer` up.
+
+    A latch next to the block's top end may swap with its neighbour (a bubble at
+    the transition, where a latch sits within its offset of the input).
+    """
+    bits = checked(np.atleast_2d(bits))[0]
+    ones = int(bits.sum())
+    ordered = bits[(pointer + np.arange(LEVELS)) % LEVELS]
+    block = rotated_block(0, ones)
+    if np.array_equal(ordered, block):
+        return True
+    if 0 < ones < LEVELS:
+        swapped = block.copy()
+        swapped[ones - 1], swapped[ones] = 0, 1
+        return bool(np.array_equal(ordered, swapped))
+    return False
+
+
+def rotation_errors(bit_rows, pointers):
+    """Cycles whose latch pattern is not the block starting at the traced pointer."""
+    if len(bit_rows) != len(pointers):
+        raise MeasurementError(f"{len(bit_rows)} patterns against {len(pointers)} pointer values")
+    return sum(not block_holds(bits, pointer) for bits, pointer in zip(bit_rows, pointers))

@@ -1,10 +1,7 @@
 """The pointer in ngspice through d_cosim and Icarus, as the transistor runs use it."""
 
-import shutil
 import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "saunify_pointer_cosim.sv", ROOT / "rtl" / "saunify_pointer.sv"]
@@ -18,8 +15,6 @@ ROT = [1] * 15 + [0, 0] + [1] * 6
 RELEASE = 2.25 * PERIOD
 RETIMING = 2
 
-pytestmark = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("iverilog")),
-                                reason="needs ngspice and Icarus")
 
 
 def levels(values, name):
