@@ -151,13 +151,13 @@ def simulate(work, levels, settings, env, options, suffix, modes=None):
     """Single-threaded ngspice runs of the levels, each in a machine-wide slot; their folders."""
     modes = modes or {}
     folders = {name: work / f"{name}{suffix}" for name in levels}
+    cycles = settings.settle + settings.count
     for name in levels:
-        print(f"run {name}{suffix}: {settings.settle + settings.count} cycles, queued for a slot", file=sys.stderr, flush=True)
+        print(f"run {name}{suffix}: {cycles} cycles, queued for a slot", file=sys.stderr, flush=True)
     codes = slots.run_ngspice({folders[name]: deck(vin, settings.settle, settings.count, env, options,
                                                    modes.get(name, "00"))
-                               for name, vin in levels.items()})
-    for name in levels:
-        print(f"run {name}{suffix}: done", file=sys.stderr, flush=True)
+                               for name, vin in levels.items()},
+                              {folders[name]: slots.Progress(f"{name}{suffix}", cycles, PERIOD) for name in levels})
     failed = [name for name, folder in folders.items() if codes[folder] != 0]
     if failed:
         sys.exit(f"ngspice failed at {', '.join(failed)}{suffix}")

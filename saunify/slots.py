@@ -3,14 +3,24 @@
 import contextlib
 import fcntl
 import os
+import re
 import subprocess
+import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 POLL_S = 0.05
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# Without norefvalue ngspice-45 in batch mode writes the simulated time to
+# stdout as " Reference value :  1.23456e-05\r", flushed, four times a second;
+# those are taken out of run.log, which is otherwise as before.
+QUIET = "set norefvalue\n"
+REFERENCE = re.compile(rb" Reference value :\s*(\S+)\r")
+STOPPED = b"condition met: stop"
+PROGRESS_EVERY = 25
 
 
 def count():
@@ -71,18 +81,102 @@ def run_all(jobs):
         return [future.result() for future in futures]
 
 
-def run_ngspice(decks):
-    """Each {folder: deck text} as run.sp with its run.log, single-threaded ngspice in slots; exit codes."""
-    logs = []
-    jobs = []
-    try:
-        for folder, text in decks.items():
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            (folder / "run.sp").write_text(text)
-            logs.append(open(folder / "run.log", "w"))
-            jobs.append((["ngspice", "-b", "run.sp"], {"cwd": folder, "stdout": logs[-1], "stderr": subprocess.STDOUT}))
-        return dict(zip(decks, run_all(jobs)))
-    finally:
-        for log in logs:
-            log.close()
+@dataclass
+class Progress:
+    """A long transient that reports on stderr: its name, cycles and clock period."""
+    name: str
+    cycles: int
+    period: float
+
+
+class RunLog:
+    """ngspice's output with the reference values taken out; the simulated time and the lines to report."""
+
+    def __init__(self, progress=None):
+        self.progress = progress
+        self.pending = b""
+        self.time = None
+        self.stopped = False
+        self.shown = 0
+
+    def feed(self, data):
+        """The text of data for run.log; a line cut short waits for its end."""
+        self.pending += data
+        end = max(self.pending.rfind(b"\n"), self.pending.rfind(b"\r")) + 1
+        whole, self.pending = self.pending[:end], self.pending[end:]
+        return self._strip(whole)
+
+    def close(self):
+        rest, self.pending = self.pending, b""
+        return self._strip(rest)
+
+    def _strip(self, text):
+        def taken(match):
+            self.time = float(match[1])
+            return b""
+
+        text = REFERENCE.sub(taken, text)
+        self.stopped = self.stopped or STOPPED in text
+        return text
+
+    def cycle(self):
+        return int(self.time / self.progress.period + 1e-6) if self.time is not None else 0
+
+    def lines(self):
+        """Progress lines due since the last call, every PROGRESS_EVERY cycles."""
+        if self.progress is None:
+            return []
+        reached = min(self.cycle(), self.progress.cycles - 1)
+        due = range(self.shown + PROGRESS_EVERY, reached + 1, PROGRESS_EVERY)
+        self.shown = due[-1] if due else self.shown
+        return [f"run {self.progress.name}: cycle {cycle} of {self.progress.cycles}" for cycle in due]
+
+    def ended(self, code, cpu_seconds):
+        name, cycles = self.progress.name, self.progress.cycles
+        if code == 0 and not self.stopped:
+            return f"run {name}: ended, {cycles} cycles, {cpu_seconds:.1f} CPU s"
+        how = "stopped by its stop condition" if self.stopped else f"ngspice exit code {code}"
+        return f"run {name}: {how} near cycle {self.cycle()} of {cycles}, {cpu_seconds:.1f} CPU s"
+
+
+def report(line):
+    print(line, file=sys.stderr, flush=True)
+
+
+def run_deck(folder, progress=None):
+    """ngspice on folder/run.sp in a slot, its output in run.log; the exit code."""
+    with slot():
+        if progress:
+            report(f"run {progress.name}: started ({progress.cycles} cycles)")
+        reader = RunLog(progress)
+        with open(folder / "run.log", "wb") as log, \
+                subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                 stderr=subprocess.STDOUT) as process:
+            for data in iter(lambda: os.read(process.stdout.fileno(), 65536), b""):
+                log.write(reader.feed(data))
+                for line in reader.lines():
+                    report(line)
+            log.write(reader.close())
+            # wait4 for this run's own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    if progress:
+        report(reader.ended(process.returncode, usage.ru_utime + usage.ru_stime))
+    return process.returncode
+
+
+def run_ngspice(decks, progress=None):
+    """Each {folder: deck text} as run.sp with its run.log, single-threaded ngspice in slots; exit codes.
+
+    A folder in progress ({folder: Progress}) reports its start, every 25 cycles and its end on stderr.
+    """
+    progress = progress or {}
+    for folder, text in decks.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT + ("" if folder in progress else QUIET))
+        (folder / "run.sp").write_text(text)
+    if not decks:
+        return {}
+    with ThreadPoolExecutor(max_workers=min(len(decks), count())) as pool:
+        futures = {folder: pool.submit(run_deck, folder, progress.get(folder)) for folder in decks}
+        return {folder: future.result() for folder, future in futures.items()}

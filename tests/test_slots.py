@@ -1,5 +1,6 @@
 import fcntl
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -104,3 +105,48 @@ def test_ngspice_decks_run_in_their_folders(two_slots):
         assert "set num_threads=1" in (folder / ".spiceinit").read_text()
         assert (folder / "run.sp").read_text() == deck
         assert "vb = 0.75" in (folder / "run.log").read_text()
+
+
+# ngspice-45 batch output with reference values, as on this machine
+NGSPICE_OUT = (b"\nNote: Compatibility modes selected: hs a\n\n\nCircuit: * rc\n\n"
+               + b"".join(b" Reference value :  %.5e\r" % (cycle * 1e-5) for cycle in (0.4, 12.2, 26.1, 49.9, 51.3, 99.0))
+               + b"\nNo. of Data Rows : 1001\nTransient timepoints = 1001\n")
+NGSPICE_LOG = (b"\nNote: Compatibility modes selected: hs a\n\n\nCircuit: * rc\n\n"
+               b"\nNo. of Data Rows : 1001\nTransient timepoints = 1001\n")
+
+
+@pytest.mark.parametrize("size", [1, 7, 32, 4096])
+def test_reference_values_leave_the_log_and_give_the_cycle(size):
+    reader = slots.RunLog(slots.Progress("zero", 100, 1e-5))
+    log = b""
+    lines = []
+    for start in range(0, len(NGSPICE_OUT), size):
+        log += reader.feed(NGSPICE_OUT[start:start + size])
+        lines += reader.lines()
+    log += reader.close()
+    assert log == NGSPICE_LOG
+    assert lines == ["run zero: cycle 25 of 100", "run zero: cycle 50 of 100", "run zero: cycle 75 of 100"]
+    assert reader.cycle() == 99
+    assert reader.ended(0, 12.34) == "run zero: ended, 100 cycles, 12.3 CPU s"
+
+
+def test_stopped_run_says_where():
+    reader = slots.RunLog(slots.Progress("pos_rerun", 224, 1e-5))
+    reader.feed(b" Reference value :  9.07e-04\r1 : condition met: stop  when time > 1e-05 when v(avdd) > 2.1\n")
+    reader.close()
+    assert reader.ended(0, 80) == "run pos_rerun: stopped by its stop condition near cycle 90 of 224, 80.0 CPU s"
+
+
+def test_long_run_reports_on_stderr(two_slots, capfd):
+    deck = ("rc\nv1 a 0 pulse(0 1 0 1n 1n 5u 10u)\nr1 a b 1k\nc1 b 0 1n\n.tran 10n 4m\n"
+            ".control\nrun\necho \"done = 1\"\n.endc\n.end\n")
+    folder = two_slots / "rc"
+    codes = slots.run_ngspice({folder: deck}, {folder: slots.Progress("rc", 400, 1e-5)})
+    assert codes == {folder: 0}
+    log = (folder / "run.log").read_text()
+    assert "done = 1" in log and "Reference value" not in log
+    assert "set norefvalue" not in (folder / ".spiceinit").read_text()
+    printed = capfd.readouterr().err.splitlines()
+    assert printed[0] == "run rc: started (400 cycles)"
+    assert re.fullmatch(r"run rc: ended, 400 cycles, [0-9.]+ CPU s", printed[-1])
+    assert all(re.fullmatch(r"run rc: cycle \d+ of 400", line) for line in printed[1:-1])
