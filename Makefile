@@ -62,8 +62,15 @@ test:
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
+# tt at its own supply alone, three runs: signoff sim gives every row's `at` to
+# the corners named, so `--corner tt` alone also ran tt at the low-supply row's
+# 1.7 V (six runs, design review finding 28); --at sets tt's own supply on all rows.
+# signoff keeps the bench's output in command.log, where each run reports its progress.
+TT_VDD = $(shell $(PYTHON) -c 'import tomllib; print(next(c["vdd"] for c in \
+	tomllib.load(open("signoff/saunify.limits.toml", "rb"))["corner"] if c["name"] == "tt"))')
 modulator: netlist layout extracted
-	signoff sim signoff/saunify.toml modulator --corner tt --samples 0
+	@echo "progress: tail -f build/signoff/saunify.sim.modulator/spec/modulator/tt_vdd_$(TT_VDD)/command.log"
+	signoff sim signoff/saunify.toml modulator --corner tt --samples 0 --at vdd=$(TT_VDD)
 
 # real-number model at the typical corner, with its block runs
 model: netlist layout extracted

@@ -254,6 +254,10 @@ draws the quantizer core first):
 make modulator
 ```
 
+It makes three runs of 224 cycles at tt, 1.8 V, each 6 to 15 core-minutes.
+Each run reports its start, every 25 cycles and its end with its CPU time in
+the command.log that `make` names as it starts.
+
 Run the tests (this installs the Python requirements first):
 
 ```
