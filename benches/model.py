@@ -1,12 +1,12 @@
 """Model bench: block simulations at the corner, then SNDR sweeps of the real-number model."""
 
-import argparse
 import math
 import os
 import resource
 import statistics
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,11 @@ AMPLITUDES_DBFS = [-70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2.5, -2, -1.5
 SWING_FROM_DBFS = -3
 MISMATCH_SIGMA = 1e-3
 MISMATCH_SEEDS = range(1, 21)
+# Offsets drawn in the mismatch seeds: the comparator's at its row's limit,
+# read from the locked limits, and OTA1's at its budget (architecture, section
+# Offset and mean code), so that the rows hold for any design that meets both.
+LIMITS = ROOT / "signoff" / "saunify.limits.toml"
+OTA1_OFFSET_SIGMA_V = 0.8e-3
 NOISE_SEED = 1
 # DC sweep for the tones of rotation: even steps, and denser near full scale,
 # where the block hardly moves and its pattern repeats slowly
@@ -50,6 +55,24 @@ def equal_units(params):
         for bit in range(blocks.LEVELS):
             equal[f"{first}_{bit}"] = equal[f"{second}_{bit}"] = mean
     return equal
+
+
+def spec_row(name):
+    return next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name)
+
+
+def offset_sigmas():
+    """Comparator and OTA1 offset sigmas drawn in the seeds, in volts."""
+    row = spec_row("comparator_offset")
+    if row["unit"] != "mV" or row.get("statistic") != "sigma":
+        raise MeasurementError(f"comparator_offset is not a sigma in mV: {row}")
+    return 1e-3 * row["max"], OTA1_OFFSET_SIGMA_V
+
+
+def slow_hot(env):
+    """Whether this run is at the peak-SNDR row's process and temperature (ss, 105 C)."""
+    row = spec_row("sndr_peak")
+    return env["SIGNOFF_PROCESS"] in row["corners"] and float(env["SIGNOFF_TEMP"]) in row["at"]["temp"]
 
 
 def mismatch_seeds(image, folder, parameter_file, amplitude, sigma, offset_sigmas, rotate=False, name="mismatch"):
@@ -82,6 +105,15 @@ def dc_tones(image, folder, parameter_file, sigma, rotate):
     lines = loopmodel.side_by_side([record(fraction) for fraction in DC_SWEEP])
     print(f"model: DC sweep, {name}, done", file=sys.stderr)
     return max(zip(DC_SWEEP, lines), key=lambda point: point[1].power_dbfs)
+
+
+def kit_rotation_slow_hot(image, folder, parameter_file, env, offset_sigmas, peak_input):
+    """Rotated seeds at the kit's unit mismatch, at the slow process and 105 C."""
+    sigma, _, _ = blocks.kit_unit_sigma(env)
+    rotated = mismatch_seeds(image, folder, parameter_file, peak_input, sigma, offset_sigmas, rotate=True,
+                             name="kit_rotation_slow_hot")
+    print(f"sndr_kit_rotation_slow_hot_worst_db = {min(rotated):.2f}")
+    print(f"sndr_kit_rotation_slow_hot_median_db = {statistics.median(rotated):.2f}")
 
 
 def kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input):
@@ -154,13 +186,9 @@ def test_mode_records(image, folder, parameter_file):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    # Offset sigmas drawn in the mismatch seeds: the comparator's from comp_offset
-    # (30 samples, extracted comparator) and OTA1's from ota1_offset (30 samples).
-    parser.add_argument("--comparator-offset-sigma-mv", type=float, required=True)
-    parser.add_argument("--ota1-offset-sigma-mv", type=float, required=True)
-    settings = parser.parse_args()
-    offset_sigmas = (1e-3 * settings.comparator_offset_sigma_mv, 1e-3 * settings.ota1_offset_sigma_mv)
+    offsets = offset_sigmas()
+    print(f"comparator_offset_sigma_mv = {1e3 * offsets[0]:.3f}")
+    print(f"ota1_offset_sigma_mv = {1e3 * offsets[1]:.3f}")
     env = os.environ
     work = Path(env["SIGNOFF_DIR"])
     folder = work / "model"
@@ -198,7 +226,7 @@ def main():
         print(f"swing{number}_diff_at_peak_v = {peak.swings[f'swing{number}_diff_v']:.4f}")
 
     # unit caps, comparator and OTA1 offsets scattered, at the peak input
-    mismatch = mismatch_seeds(image, folder, parameter_file, peak_input, MISMATCH_SIGMA, offset_sigmas)
+    mismatch = mismatch_seeds(image, folder, parameter_file, peak_input, MISMATCH_SIGMA, offsets)
 
     # noise budget at the input, in band, from the block figures
     kelvin = params["temperature"] + 273.15
@@ -232,9 +260,11 @@ def main():
 
     test_mode_records(image, folder, parameter_file)
 
-    # kit mismatch and rotation, at nominal parameters only
+    # kit mismatch and rotation at nominal parameters; rotation alone at the slow process, 105 C
     if env.get("SIGNOFF_CORNER") == "tt" and float(env["SIGNOFF_TEMP"]) == 27:
-        kit_study(image, folder, parameter_file, env, offset_sigmas, peak_input)
+        kit_study(image, folder, parameter_file, env, offsets, peak_input)
+    elif slow_hot(env):
+        kit_rotation_slow_hot(image, folder, parameter_file, env, offsets, peak_input)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("note: sndr_peak_db, dr_db and sndr_cap_mismatch_db come from the real-number model; "

@@ -63,11 +63,13 @@ offset sigmas of the mismatch seeds.
 | e(x) of OTA1 and OTA2 | DC sweep of the differential output through the DC feedback of the OTA benches |
 | f_u of OTA1 and OTA2 | the loop-gain decks of the OTA benches |
 | OTA1 offset, noise | operating point and .noise of the same network, without KLU |
-| offset sigmas of the mismatch seeds | bench arguments: 6.96 mV for the comparators (comp_offset, 30 samples, CI run of 744530b) and 0.58 mV for OTA1 (ota1_offset, 30 samples, outside CI) |
+| offset sigmas of the mismatch seeds | 8 mV for the comparators (the comparator_offset row's limit, read from signoff/saunify.limits.toml) and 0.8 mV for OTA1 (its budget, architecture section Offset and mean code) |
 
-The sigmas are arguments because measuring them again in the model bench
-would cost about ten core-minutes a corner. The comparator offset row holds
-the comparator's sigma under 8 mV.
+The seeds draw the offsets at their limits rather than at the measured
+sigmas (6.96 mV in comp_offset, 0.58 mV in ota1_offset), so the mismatch
+row holds for any comparator and OTA1 that meet their own limits (design
+review finding 41). Measuring them again in the model bench would cost about
+ten core-minutes a corner.
 
 ## Noise
 ngspice devices are silent in transient, so the noise is an estimate from

@@ -43,6 +43,18 @@ The rotated loop is better than the nominal one without rotation (85.1 dB at
 tt), because rotation also shapes the systematic spread of the extracted
 array (design note on the real-number model, noise lines).
 
+The model bench also runs the rotated seeds at the kit's mismatch at the
+corner of the peak-SNDR row, ss at 105 C (sndr_kit_rotation_slow_hot_worst_db
+and _median_db; no row reads them). With the offsets drawn at their limits,
+8 mV for the comparators and 0.8 mV for OTA1 (design review finding 41),
+`signoff sim` of the model bench read:
+
+| figure, rotated, kit mismatch, 20 seeds | tt, 27 C | ss, 105 C |
+|---|---|---|
+| worst | 86.60 dB | 85.10 dB |
+| median | 86.89 dB | 85.57 dB |
+| peak SNDR, nominal caps, for comparison | 87.65 dB | 86.52 dB |
+
 The DC sweep runs seed 1 at the kit's sigma with the model's noise, 16,384
 codes at each of 37 inputs from -full to +full scale, evenly spaced by 1/16 of
 full scale and with 0.97 and 0.99 of full scale added on each side. Rotation
