@@ -251,3 +251,23 @@ would not share the cores with as much else, but a wall time of about two
 hours cannot be ruled out. What is left to try is the cost of a time point
 itself: the 18 res_xhigh_po devices of the string, whose body resistance is
 a behavioural expression, and the clock generator's device count.
+
+## Progress of a run
+`make modulator` once ran six runs and printed nothing for nine minutes
+(design review finding 28): `signoff sim --corner tt` gives the low-supply
+row's `at vdd = 1.7` to tt as well. The target now sets tt's own supply on
+every row with `--at vdd`, which leaves one point and three runs.
+
+ngspice-45 in batch mode writes the simulated time to stdout as
+` Reference value :  1.23e-05` ended by a carriage return, flushed, four
+times a second, unless `norefvalue` is set. The slots module now reads each
+transistor run's output through a pipe, takes those values out of run.log
+(which is otherwise the same byte for byte but for the analysis time) and
+prints on stderr a line when the run starts, every 25 cycles and when it
+ends, with its CPU seconds from wait4. Under signoff that is the bench's
+command.log. Other ngspice runs keep `norefvalue`. On the 50-cycle deck at
+tt at zero input, three runs with and without the reference values took
+80.0 and 118.1 s without them and 88.6, 94.4 and 96.7 s with them, side by
+side on the shared machine: no cost shows above the spread. In `make
+modulator` on this machine (three cores' slots) the runs took 510.6, 554.2
+and 573.0 CPU s, 582 s of wall time.
