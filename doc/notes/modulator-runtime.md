@@ -266,8 +266,8 @@ transistor run's output through a pipe, takes those values out of run.log
 prints on stderr a line when the run starts, every 25 cycles and when it
 ends, with its CPU seconds from wait4. Under signoff that is the bench's
 command.log. Other ngspice runs keep `norefvalue`. On the 50-cycle deck at
-tt at zero input, the analysis time of three runs with and without the reference values was
-80.0 and 118.1 s without them and 88.6, 94.4 and 96.7 s with them, side by
-side on the shared machine: no cost shows above the spread. In `make
+tt at zero input, side by side on the shared machine, the analysis time was
+80.0 and 118.1 s without the reference values and 88.6, 94.4 and 96.7 s with
+them: no cost shows above the spread. In `make
 modulator` on this machine (three cores' slots) the runs took 510.6, 554.2
 and 573.0 CPU s, 582 s of wall time.
