@@ -75,7 +75,7 @@ clean:
 CROSSING_CORNERS := ss,ff_1v7,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias_startup ota1_ac ota2_ac clockgen latch_settle modulator
 
-.PHONY: test modulator model test-modes decimator decimator-flow curves crossings core-png schematic-png
+.PHONY: test modulator model agreement-full modulator-rot test-modes decimator decimator-flow curves crossings core-png schematic-png
 test:
 	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
@@ -93,6 +93,14 @@ modulator: netlist layout extracted
 # real-number model at the typical corner, with its block runs
 model: netlist layout extracted
 	signoff sim signoff/saunify.toml model --corner tt --samples 0
+
+# model against transistors near full scale at the typical corner, outside CI (one run)
+agreement-full: netlist layout extracted cosim
+	signoff sim signoff/saunify.toml model_agreement_full --corner tt --samples 0 --at vdd=$(TT_VDD)
+
+# the rotated variant at the slow and fast corners, ROT high, outside CI (six runs)
+modulator-rot: netlist layout extracted cosim
+	signoff sim signoff/saunify.toml modulator_rot --corner ss,ff --samples 0
 
 # production test modes at the slow and fast corners, outside CI (six runs)
 test-modes: netlist layout extracted

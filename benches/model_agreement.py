@@ -14,7 +14,7 @@ from saunify import agreement, blocks, loopmodel, meancode, rangecheck, spectrum
 from saunify.meancode import LEVELS, MeasurementError  # noqa: E402
 
 HALF_SCALE_V = 0.4
-# near full scale, at the typical corner only: one more transistor run
+# near full scale, a figure with no row: `make agreement-full`, outside CI
 NEAR_FULL_SCALE_V = 0.7
 
 
@@ -90,15 +90,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle", type=int, default=24)
     parser.add_argument("--count", type=int, default=200)
+    parser.add_argument("--near-full-scale", action="store_true", help="the run near full scale instead of +half scale")
     settings = parser.parse_args()
     env = os.environ
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
-    # transistors: +half scale at every corner, near full scale at tt
-    levels = {"pos": HALF_SCALE_V}
-    if env.get("SIGNOFF_CORNER") == "tt":
-        levels["full"] = NEAR_FULL_SCALE_V
+    # transistors: +half scale, or near full scale on its own
+    levels = {"full": NEAR_FULL_SCALE_V} if settings.near_full_scale else {"pos": HALF_SCALE_V}
     modulator = modulator_bench()
     print(f"transistor runs at {', '.join(f'{vin} V' for vin in levels.values())}", file=sys.stderr)
     folders, rejected = modulator.run_levels(work / "transistors", levels, settings, env)
@@ -114,8 +113,9 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("note: the model runs noiseless here, as the transient does, from the transistors' states at cycle "
           f"{settings.settle - 1}")
-    print(f"mean_code_diff_pct = {differences['pos']:.4f}")
-    if "full" in differences:
+    if "pos" in differences:
+        print(f"mean_code_diff_pct = {differences['pos']:.4f}")
+    else:
         print(f"mean_code_diff_pct_near_full_scale = {differences['full']:.4f}")
     print(f"reruns = {len(rejected)}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
