@@ -28,7 +28,7 @@ layout: $(LAYOUTS)
 build/layout/saunify_quantizer.gds: build/layout/saunify_comparator.gds build/layout/saunify_levelshift.gds \
 	build/layout/saunify_string.gds
 build/layout/saunify_quantizer_rot.gds: build/layout/saunify_comparator.gds build/layout/saunify_levelshift.gds \
-	build/layout/saunify_string.gds build/layout/saunify_rotator.gds
+	build/layout/saunify_vcmdiv.gds build/layout/saunify_rotator.gds
 
 # each script draws its cell in the current folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -51,7 +51,7 @@ build/extracted/saunify_quantizer.spice: build/layout/saunify_quantizer.gds cell
 
 build/extracted/saunify_quantizer_rot.spice: build/layout/saunify_quantizer_rot.gds cells/saunify_quantizer_rot.spice \
 	cells/saunify_rotator.spice build/netlist/saunify_comparator.spice build/netlist/saunify_levelshift.spice \
-	build/netlist/saunify_string.spice
+	build/netlist/saunify_vcmdiv.spice
 	signoff extract signoff/saunify_quantizer.toml saunify_quantizer_rot
 
 build/extracted/saunify_rotator.spice: build/layout/saunify_rotator.gds cells/saunify_rotator.spice

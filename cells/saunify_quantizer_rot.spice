@@ -1,4 +1,4 @@
-* saunify quantizer with threshold rotation: string, rotator, 15 latch comparators, level shifters
+* saunify quantizer with threshold rotation: divider, rotator, 15 latch comparators, level shifters
 .subckt saunify_quantizer_rot INP INN
 + LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11 LP12 LP13 LP14 
 + LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8 LN9 LN10 LN11 LN12 LN13 LN14 
@@ -7,8 +7,8 @@
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 
 + VCM T18 T10 P1 P1B P1D P1DB P2 P2B STB VREF AVDD AVSS
 
-* string for VCM, the comparators' top-plate level T15 and the test levels
-XSTR VREF T7 T8 T9 T10 T11 T12 T13 VCM T15 T16 T17 T18 T19 T20 T21 AVSS saunify_string
+* divider for VCM, the comparators' top-plate level T15 and the test levels
+XDIV VREF T10 VCM T15 T18 AVSS saunify_vcmdiv
 
 * rotator: comparator j has threshold ((j - p) mod 15 - 7) x 2 VREF / 28
 XROT VREF

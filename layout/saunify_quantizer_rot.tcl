@@ -1,13 +1,13 @@
 # Coordinates in um. Slice k (comparator k with its level shifter above it)
-# is centred on x = $XL + 10.5 + 21 k; the string lies below the row, turned
-# upside down so that its taps face the comparators, and the rotator lies
-# between them, its REFPk and REFNk risers ending on comparator k's inputs.
+# is centred on x = $XL + 10.5 + 21 k; the divider lies below the row at its
+# left end, its taps facing the comparators, and the rotator lies between
+# them, its REFPk and REFNk risers ending on comparator k's inputs.
 # The select lines leave at the right edge.
 
 drc off
 gds readonly true
 gds noduplicates true
-foreach cell {saunify_comparator saunify_levelshift saunify_string saunify_rotator} {
+foreach cell {saunify_comparator saunify_levelshift saunify_vcmdiv saunify_rotator} {
     gds read $cell.gds
 }
 load saunify_quantizer_rot -silent
@@ -75,11 +75,13 @@ set XC [expr {$XL + $N * $W}]
 set WROT 322.0
 set XR [expr {$XL + $WROT}]
 proc xc {k} {return [expr {$::XL + 10.5 + $::W * $k}]}
-# string, tap channel, rotator, comparators, level shifters
-set HS 20.52
-set yCH 21.3
+# divider, tap channel, rotator, comparators, level shifters
+set X0D [expr {$XL + 1.0}]
+set Y0D 0.3
+set HS [expr {$Y0D + 7.6}]
+set yCH [expr {$HS + 0.78}]
 set PCH 0.6
-set yROT 23.8
+set yROT [expr {$yCH + 2.5}]
 set HROT 46.4
 set yC [expr {$yROT + $HROT}]
 set yLS [expr {$yC + 40.8}]
@@ -89,17 +91,20 @@ for {set k 0} {$k < $N} {incr k} {
     place saunify_comparator XCMP$k [expr {[xc $k] - 10.5}] $yC
     place saunify_levelshift XLS$k [expr {[xc $k] - 10.5}] $yLS
 }
-# T14 (unit 7 of the string) on the row's centre line
-set xmid [xc 7]
-set X0S [expr {$xmid - 15.115}]
-place saunify_string XSTR $X0S 0 1
+# the divider by its own origin (its ring's lower left corner)
+box [s $X0D] [s $Y0D] [s $X0D] [s $Y0D]
+getcell saunify_vcmdiv child 0 0 parent [s $X0D] [s $Y0D]
+identify XDIV
+select clear
 # the rotator by its own origin
 box [s $XL] [s $yROT] [s $XL] [s $yROT]
 getcell saunify_rotator child 0 0 parent [s $XL] [s $yROT]
 identify XROT
 select clear
-# x of the string tap below unit i (T(21 - i)); the tap pins end at the top edge
-proc xtap {i} {return [expr {$::X0S + 0.215 + 1.27 + 1.89 * $i + 0.4}]}
+# x of the divider's taps (layout/saunify_vcmdiv.tcl); the tap pins end at its top edge
+foreach {t x} {18 6.40 15 32.90 14 45.79 10 79.93} {
+    set xtap($t) [expr {$X0D + $x}]
+}
 
 # ---------------------------------------------------------------- seam
 # The comparator's VREF tap (top) and the level shifter's (bottom) are joined
@@ -111,17 +116,16 @@ for {set k 0} {$k < $N} {incr k} {
 rect metal1 [expr {$xVREF - 0.5}] [expr {$yC + 39.95}] $XC [expr {$yC + 41.55}]
 
 # ---------------------------------------------------------------- tap lines
-# Only VCM (T14), the comparators' top-plate level T15 and the test levels
-# T18 and T10 leave the string; the thresholds come from the rotator.
+# The divider gives VCM (T14), the comparators' top-plate level T15 and the
+# test levels T18 and T10; the thresholds come from the rotator.
 set order {18 10 15 14}
 foreach t $order {
     set ytap($t) [expr {$yCH + $PCH * [lsearch $order $t]}]
     set xs($t) {}
 }
-# string risers: via2 on the tap's metal2, metal3 up to its track
+# divider risers: via2 on the tap's metal2, metal3 up to its track
 foreach t $order {
-    set i [expr {21 - $t}]
-    set x [xtap $i]
+    set x $xtap($t)
     v2 $x [expr {$HS - 0.25}]
     rect metal3 [expr {$x-0.2}] [expr {$HS-0.45}] [expr {$x+0.2}] $ytap($t)
     v2 $x $ytap($t)
@@ -147,7 +151,7 @@ rect metal2 [expr {$xVCML-0.2}] [expr {$yVCML-0.16}] [expr {$XL+0.5}] [expr {$yV
 # ---------------------------------------------------------------- supplies
 # straps up the margin, rails out to them on metal1
 rect metal3 [expr {$xVREF-0.5}] 0 [expr {$xVREF+0.5}] [expr {$yC+41.55}]
-rect metal3 [expr {$xAVSS-0.5}] 18.5 [expr {$xAVSS+0.5}] [expr {$yLS+4.8}]
+rect metal3 [expr {$xAVSS-0.5}] [expr {$Y0D-0.3}] [expr {$xAVSS+0.5}] [expr {$yLS+4.8}]
 rect metal3 [expr {$xAVDD-0.5}] [expr {$yROT+45.25}] [expr {$xAVDD+0.5}] [expr {$yLS+8.0}]
 foreach {x y} [list $xVREF [expr {$yC+40.75}] \
                    $xAVSS [expr {$yC+12.4}] $xAVSS [expr {$yC+19.6}] $xAVSS [expr {$yLS+4.55}] \
@@ -160,15 +164,13 @@ foreach {x y} [list $xVREF [expr {$yC+40.75}] \
 set yRV [expr {$yROT + 0.4}]
 v2 $xVREF $yRV
 rect metal2 [expr {$xVREF-0.2}] [expr {$yRV-0.16}] [expr {$XL+0.4}] [expr {$yRV+0.16}]
-# the string's own VREF feed from the pin, under the row's margin on metal2
-set xSV [expr {$X0S + 0.215 + 1.27}]
-set ySV 0.25
+# the divider's own VREF feed from the strap, on metal2 to its left edge
+set ySV [expr {$Y0D + 1.27}]
 v2 $xVREF $ySV
-rect metal2 [expr {$xVREF-0.2}] [expr {$ySV-0.2}] [expr {$xSV+0.2}] [expr {$ySV+0.2}]
-# the string's AVSS (top of its lower ring once turned) out to the strap
-set ySS [expr {$HS - 1.6}]
-rect metal1 [expr {$xAVSS-0.2}] [expr {$ySS-0.2}] [expr {$X0S+1.0}] [expr {$ySS+0.2}]
-railup $xAVSS $ySS
+rect metal2 [expr {$xVREF-0.2}] [expr {$ySV-0.2}] [expr {$X0D-0.4}] [expr {$ySV+0.2}]
+# the divider's AVSS (bottom of its ring) out to the strap
+rect metal1 [expr {$xAVSS-0.2}] [expr {$Y0D-0.2}] [expr {$X0D-0.4}] [expr {$Y0D+0.2}]
+railup $xAVSS $Y0D
 
 # ---------------------------------------------------------------- latch outputs
 # LPk and LNk leave the comparator's metal3 at its top and run up over the
