@@ -26,3 +26,23 @@ res_xhigh_po_1p41 of L = 53.39 um, which matches seven 7.6 um units in series
 since seven units in series would bring back floating nodes of the same kind.
 The tap voltages and the string current are unchanged. Small MIM caps on the used taps were tried first and
 made it worse: the runaway came at cycle 14 instead of 161.
+
+## The rotated row
+The rotated row first placed the whole string for VCM, T15 and the test
+levels T18 and T10. Its other ten taps reached nothing, since the thresholds
+come from the rotator, and in the rotated modulator they jumped to hundreds of
+volts at power-up in the same way. The row now has saunify_vcmdiv in its
+place: five res_xhigh_po_1p41 devices of 10, 4, 1, 3 and 10 units
+(L = 7.6 n + 0.0319 (n - 1) um, so that the heads scale with the body), with
+only T10, T14, T15 and T18 as nodes. At tt the divider alone and the extracted
+row both read T10, VCM, T15 and T18 at 534.94, 749.56, 803.91 and 965.06 mV
+against 535.71, 750.00, 803.57 and 964.29 mV for k/28 of 1.5 V; the string
+reads 534.11, 750.00, 803.97 and 965.89 mV. The errors are the same fraction
+at 0.15 V, so they are not the body's voltage coefficient but the heads: at tt the kit's model reads R = 232.6 Ohm +
+1418.4 Ohm/um x L, about 116 Ohm an end rather than 22.6, so a long device
+reads fewer units than its length rule gives (76.29 um is 9.85 units, the
+string's 53.39 um ends 6.90). The string is symmetric about T14 and the
+divider is not (1 + 3 + 10 units above, 4 + 10 below). With the rule refitted,
+L = 7.6 n + 0.164 (n - 1) um (77.48, 30.89, 23.13 um), the divider alone read
+all four taps within 0.04 mV of k/28. The row is 12.6 um lower than with the
+string.
