@@ -100,7 +100,7 @@ agreement-full: netlist layout extracted cosim
 
 # the rotated variant at the slow and fast corners, ROT high, outside CI (six runs)
 modulator-rot: netlist layout extracted cosim
-	signoff sim signoff/saunify.toml modulator_rot --corner ss,ff --samples 0
+	signoff sim signoff/saunify.toml modulator_rot --corner ss,ff --samples 0 --out build/modulator-rot
 
 # production test modes at the slow and fast corners, outside CI (six runs)
 test-modes: netlist layout extracted

@@ -34,8 +34,9 @@ LEVELS = {"zero": 0.0, "pos": 0.4, "neg": -0.4}
 # leaves the physical range is run once more on the Sparse solver, which is
 # 2.5 times slower. trtol and reltol are loose, which did not move the mean
 # code by more than one code in 200 cycles.
-OPTIONS = ".options interp klu method=gear trtol=40 reltol=2e-3 rshunt=1e12"
-RERUN_OPTIONS = ".options interp sparse method=gear trtol=40 reltol=2e-3 rshunt=1e12"
+TRTOL = 40
+OPTIONS = f".options interp klu method=gear trtol={TRTOL} reltol=2e-3 rshunt=1e12"
+RERUN_OPTIONS = f".options interp sparse method=gear trtol={TRTOL} reltol=2e-3 rshunt=1e12"
 TRACED = ["avdd", "vref", "xmod.vcm", "xmod.o1p", "xmod.o1n", "xmod.o2p", "xmod.o2n", "xmod.xbias.ng",
            "xmod.xbias.pg"]
 PAIRS = [("v(xmod.o1p)", "v(xmod.o1n)"), ("v(xmod.o2p)", "v(xmod.o2n)")]
@@ -52,8 +53,10 @@ ain [{logic_in}] [{logic_in_d}] tocosim
 .model tocosim adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 aptr [{logic_in_d}] [{logic_out_d}] ptr
 .model ptr d_cosim simulation="ivlng" sim_args=["{pointer}"]
-aout [{logic_out_d}] [{logic_out}] fromcosim
-.model fromcosim dac_bridge out_low=0 out_high={{vdd}}
+aout [{logic_out_d}] [{logic_out_l}] fromcosim
+.model fromcosim dac_bridge out_low=0 out_high=1
+* the logic runs on AVDD: its outputs rise with the supply ramp
+{followers}
 """
 SELECT = [f"sel{line}" for line in range(15)]
 DECK = """* saunify modulator, mean code at {vin} V
@@ -125,12 +128,15 @@ def test_pin(level, ramp=RAMP):
 
 def pointer_lines(period):
     """The pointer's d_cosim element and bridges; vectors from the highest bit down."""
-    logic_in = [f"d{bit}" for bit in range(14, -1, -1)] + ["rot", "rst_n", "clk"]
+    # clocked by P1, after P2 has opened: the comparators are off the rotator as it moves
+    logic_in = [f"d{bit}" for bit in range(14, -1, -1)] + ["rot", "rst_n", "p1"]
     logic_out = [f"selb{line}" for line in range(14, -1, -1)] + [f"sel{line}" for line in range(14, -1, -1)]
     return POINTER_DECK.format(
         ramp=f"{RAMP:.4e}", release=f"{0.5 * period:.6e}", release_end=f"{0.5 * period + 2e-9:.6e}",
         logic_in=" ".join(logic_in), logic_in_d=" ".join(f"x_{name}" for name in logic_in),
-        logic_out_d=" ".join(f"x_{name}" for name in logic_out), logic_out=" ".join(logic_out),
+        logic_out_d=" ".join(f"x_{name}" for name in logic_out),
+        logic_out_l=" ".join(f"{name}_l" for name in logic_out),
+        followers="\n".join(f"B{name} {name} 0 v = v(avdd)*v({name}_l)" for name in logic_out),
         pointer=POINTER)
 
 
@@ -160,11 +166,11 @@ def deck(vin, settle, count, env, options=OPTIONS, mode="00", rot=False):
         clock_delay=f"{period - 1e-9:.6e}",
         half_w=f"{period / 2 - 2e-9:.6e}",
         period=f"{period:.6e}",
-        bits=f"{bits} {selects}" if rot else bits,
+        bits=f"{bits} {selects} p1" if rot else bits,
         modulator="saunify_modulator_rot" if rot else "saunify_modulator",
         pointer=pointer_lines(period) if rot else "",
         # ngspice sets trtol to 1 in a circuit with XSPICE devices unless xtrtol is set
-        xtrtol="set xtrtol=40\n" if rot else "",
+        xtrtol=f"set xtrtol={TRTOL}\n" if rot else "",
         save_select=f"wrdata select.txt {' '.join(f'v({name})' for name in SELECT)}\n" if rot else "",
         loads="\n".join(f"CD{bit} d{bit} 0 5f" for bit in range(15)),
         step=f"{period / STEPS_PER_PERIOD:.6e}",

@@ -24,14 +24,18 @@ Rp2 p2s p2 1k
 Rp2b p2bs p2b 1k
 Rstb stbs stb 1k
 
-* integrator 2 stand-in, 0.5 mV past latch 14's resting threshold (T21 - T7
-* before the row's kick), sign flipped for the second decision; latches 0 to
-* 13 are above theirs. The resting taps come from the operating point.
+* integrator 2 stand-in, 10 mV past latch 14's resting threshold (T21 - T7
+* before any kick), sign flipped for the second decision; latches 0 to 13 are
+* above theirs. The resting taps come from the operating point. At ss the taps
+* are back within 0.35 mV at the strobe, but latch 14 trips 4 to 6 mV below
+* its resting threshold: the other latches kick the shared taps as they
+* regenerate while it still resolves, and 0.5 mV and 2 mV either side did not
+* flip it (design review finding 36).
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
 Vthr thr 0 0
 Vmid mid 0 0.75
-Binp inps 0 v = v(mid) + v(thr)/2 + 0.25m*v(sign)
-Binn inns 0 v = v(mid) - v(thr)/2 - 0.25m*v(sign)
+Binp inps 0 v = v(mid) + v(thr)/2 + 5m*v(sign)
+Binn inns 0 v = v(mid) - v(thr)/2 - 5m*v(sign)
 Rinp inps inp 10k
 Rinn inn inns 10k
 
@@ -284,7 +288,7 @@ end
 echo "tap_error_pair = $&tap_worst_pair"
 echo "tap_error_at_strobe_mv = $&tap_worst"
 
-* Both decisions are read as P2 starts to fall, 3.82 us after the strobe.
+* Both decisions are read as P2 starts to fall, 3.71 us after the strobe.
 let first = floor((7.8125u - 30n)/0.5n)
 let second = floor((2*7.8125u - 30n)/0.5n)
 let worst = 0

@@ -57,14 +57,16 @@ Vselb13 selb13 0 {vdd}
 Vsel14 sel14 0 0
 Vselb14 selb14 0 {vdd}
 
-* integrator 2 stand-in, 0.5 mV past the resting threshold of the latch
-* that holds threshold 14 (latch 14 at pointer 0, latch 8 at pointer 9),
-* sign flipped for the second decision; the other latches are above theirs
+* integrator 2 stand-in, half a threshold step (53.6 mV) past the resting
+* threshold of the latch that holds threshold 14 (latch 14 at pointer 0, latch
+* 8 at pointer 9), sign flipped for the second decision; the other latches are
+* above theirs. At ss the rings are still about 50 mV from rest at the strobe,
+* 150 ns into P2 (design note on threshold rotation).
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
 Vthr thr 0 0
 Vmid mid 0 0.75
-Binp inps 0 v = v(mid) + v(thr)/2 + 0.25m*v(sign)
-Binn inns 0 v = v(mid) - v(thr)/2 - 0.25m*v(sign)
+Binp inps 0 v = v(mid) + v(thr)/2 + 26.78m*v(sign)
+Binn inns 0 v = v(mid) - v(thr)/2 - 26.78m*v(sign)
 Rinp inps inp 10k
 Rinn inn inns 10k
 

@@ -1,9 +1,10 @@
-* saunify modulator with threshold rotation, select lines from the pointer
+* saunify modulator with threshold rotation: select lines from the pointer, P1
+* out to clock it, so that the rotator moves only once P2 is off (finding 32)
 .subckt saunify_modulator_rot VINP VINN CLK TEST1 TEST0 VREF
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 
-+ AVDD AVSS
++ P1 AVDD AVSS
 
 * bias and clocks
 XBIAS IB1 IB2 AVDD AVSS saunify_bias

@@ -332,17 +332,23 @@ crossings and a check of the poly resistor against temperature.
      - ``make modulator`` in a clean clone ran six transient runs instead of
        three and printed nothing while they ran.
      - minor
-     - To come: tt at its own supply alone, and a line when each run starts
-       and ends.
-     - open
+     - ``make modulator`` runs tt at its own supply alone (``signoff sim
+       --at vdd=1.8``): three runs, 582 s wall and 1,644 CPU s in a clean
+       build. Every modulator, test-mode and agreement run prints a line
+       when it starts, its cycle every 25 cycles from ngspice's reference
+       values, and a line when it ends with its cycle count and CPU seconds.
+     - ``make modulator``; the progress lines in every command log
    * - 29
      - A crossing run at ff, 1.9 V, 105 C with high resistors and caps still
        jumped to a false solution with rshunt in place; the node that led it
        was not traced.
      - minor
-     - To come: trace the string taps and the bias node of that run before
-       any further option.
-     - open
+     - Run once outside CI on the current netlist with every node saved
+       (224 cycles, KLU, the bench's options, 378.9 CPU s): no node left its
+       range and no rerun was needed, so the node that led the recorded
+       jump could not be named (design note on the modulator run time). No
+       solver option was added; the range check and the Sparse rerun stay.
+     - the range check and rerun of every modulator run
    * - 30
      - The tool notes said that res_xhigh_po loses its temperature
        coefficient, which ngspice-45 here keeps.
@@ -375,14 +381,18 @@ quantizer, integrators, modulator and decimator.
        On the model's rotated record 26.5 % of the codes changed under the
        correction and the SNDR fell from 87.0 to 33.9 dB (design note on
        threshold rotation).
-     - model bench rotation figures; the decimator mode is to come
+     - decimator bench: rotated blocks at every pointer value, the wrap,
+       codes 1 and 14, with rot registered with the code
    * - 32
      - A pointer fed from the decimator's registered code moves one cycle
        late.
      - major
      - The pointer registers (p + ones of D) mod 15 at the rising edge of
-       P1, the sum formed while D holds through P2.
-     - open: the rotation bench is to come
+       P1, the sum formed while D holds through P2. In the transistor runs it
+       is clocked by P1 itself: on CLK its select lines moved 2.7 ns after
+       the edge, while P2 was still falling.
+     - modulator_rot: the rotation check against the traced pointer in
+       every counted cycle
    * - 33
      - The gain test levels of eight string segments out of 28 spread by
        0.32 % sigma of their ratio, which a bench without mismatch cannot
@@ -406,4 +416,92 @@ quantizer, integrators, modulator and decimator.
        whenever p + ones = 15.
      - major
      - A 5-bit sum, less 15 when it reaches 15.
-     - open: the pointer's bench and reset test are to come
+     - decimator bench (pointer part: p + ones reached 15 277 times and 29
+       nine times in its 4,177 cycles) and the reset test, which fails on
+       any X; an end-around-carry copy gave 3,034 unknown outputs
+
+Review of the model with common mode, the kit's mismatch and the quantizer drawn whole
+---------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - At ss the row's kick leaves T21 - T7 38 mV low at the strobe, 40 ns
+       into P2, so the thresholds move with the signal and quantizer_settle
+       had to drive latch 14 from 53.6 mV.
+     - major
+     - The strobe moved to 111 to 149 ns after P2, P2I after it; at ss the
+       plain row's largest tap-pair error at the strobe is then 0.34 mV.
+       Driven 0.5 mV and 2 mV either side of its resting threshold, latch
+       14 did not follow: the other latches kick the shared taps as they
+       regenerate while it still resolves, and it trips 4 to 6 mV below
+       that threshold, so the bench drives it 10 mV either side. A strobe
+       at 478 to 609 ns, for the rotated row, made KLU jump at the strobe
+       edge and was taken back (design note on threshold rotation).
+     - quantizer_settle (tap_error_at_strobe_mv); model_agreement
+       (codes_differing at every corner)
+   * - 37
+     - A rotator between the string and the comparators cannot be placed
+       outside the drawn row.
+     - major
+     - saunify_rotator is a leaf inside saunify_quantizer_rot and is drawn
+       by its row script between the divider and the comparators, node j
+       of each ring under comparator j.
+     - DRC, LVS and extraction of saunify_rotator and
+       saunify_quantizer_rot; latch_settle_row_rot at pointer 0 and 9
+   * - 38
+     - With nominal caps a wrongly wired rotator gives the same ones count,
+       mean code and integrator traces as a right one.
+     - major
+     - Every run with ROT high checks each counted cycle that the fired
+       latches are the block of ones(D) from the traced pointer. The
+       rotator map reads every latch's threshold at all 15 pointer values.
+       A planted swap of two select lines, alike in schematic and layout,
+       passes LVS and moves a threshold by 459 mV in the map.
+     - rotation_errors (modulator_rot); rotator_map at ss; the fault
+       rotator_select_swapped
+   * - 39
+     - A four-stage barrel shift would make every transistor run at least
+       half as dear again.
+     - major
+     - Measured on a 30-cycle tt deck side by side with the plain one: the
+       barrel shift +96 %, native rings +59 %, the built transmission-gate
+       rings with the pointer +118 %. No rotator fits, so rotation is a
+       variant with its own modulator and row; the plain product keeps its
+       netlist and cost (design note on threshold rotation). The
+       near-full-scale agreement run is ``make agreement-full``.
+     - the CPU table of the design note; the CI time printed by .ci/run
+   * - 40
+     - The rotator's capacitance on each tap slows the kick's recovery.
+     - minor
+     - Measured on the extracted rotated row at ss: a time constant near
+       100 ns, 3.7 mV at 400 ns and 0.41 mV at 600 ns after P2, so the
+       rings need a strobe near 600 ns or half their impedance. Neither is
+       built: the late strobe made the runs jump to false solutions. The
+       rotated row decides about 50 mV from rest at ss, and its settling
+       bench drives half a step.
+     - quantizer_settle_rot (tap_error_at_strobe_mv); open in the pending
+       list
+   * - 41
+     - The model's seeds drew their offsets from sigmas typed from an
+       earlier run.
+     - minor
+     - The comparator's sigma is read from the comparator_offset row (8 mV)
+       and OTA1's is the architecture's budget (0.8 mV).
+     - model bench (comparator_offset_sigma_mv, ota1_offset_sigma_mv);
+       sndr_cap_mismatch
+   * - 42
+     - Static devices are not free in ngspice, and device bypass moves the
+       mean code.
+     - major
+     - Bypass stays off. The rotator costs more than the budget (finding
+       39), so it is not in the product's runs.
+     - the CPU table of the design note
+

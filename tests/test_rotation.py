@@ -134,3 +134,48 @@ def test_garbled_bits_fail(bits):
         rotation.corrected_ones(bits)
     with pytest.raises(MeasurementError):
         rotation.bubble_effect(bits)
+
+
+# the rotation check of the transistor runs
+
+def test_block_at_pointer_holds_at_every_pointer_and_count():
+    for pointer in range(15):
+        for ones in range(16):
+            assert rotation.block_holds(rotation.rotated_block(pointer, ones), pointer)
+
+
+def test_bubble_at_the_top_end_holds():
+    # block of 5 from latch 12 with the latch at threshold 4 and 5 swapped
+    assert rotation.block_holds(latches(12, 13, 14, 0, 2), 12)
+
+
+def test_bubble_inside_the_block_breaks():
+    assert not rotation.block_holds(latches(12, 14, 0, 1, 2), 12)
+
+
+def test_block_from_the_wrong_latch_breaks():
+    assert not rotation.block_holds(rotation.rotated_block(4, 6), 5)
+
+
+def test_rotation_the_wrong_way_is_counted():
+    # k = (j + p) mod 15: the block runs downwards from latch p
+    wrong = [latches(*[(pointer - k) % 15 for k in range(7)]) for pointer in range(15)]
+    assert rotation.rotation_errors(wrong, list(range(15))) == 15
+
+
+def test_pointer_from_one_hot_select_lines():
+    levels = [0.0] * 15
+    levels[9] = 1.8
+    assert rotation.pointer_from_select(levels, 1.8) == 9
+
+
+@pytest.mark.parametrize("high", [[], [3, 4]])
+def test_select_lines_not_one_hot_fail(high):
+    levels = [1.8 if line in high else 0.0 for line in range(15)]
+    with pytest.raises(MeasurementError):
+        rotation.pointer_from_select(levels, 1.8)
+
+
+def test_rotation_errors_needs_a_pointer_each_cycle():
+    with pytest.raises(MeasurementError):
+        rotation.rotation_errors([rotation.rotated_block(0, 3)], [0, 1])

@@ -16,6 +16,14 @@ Full scale is +-0.8 V differential. The thermometer output is level-shifted to
 AVDD for the decimator, which removes bubbles, counts the ones and filters
 them with a sinc3 decimating by 64 to 22-bit samples at 2 kS/s.
 
+A variant, saunify_modulator_rot, rotates the thresholds among the latches
+(ROT): a rotator of two ring strings sits between the quantizer's reference
+and the comparators, and a pointer in the logic moves them by the code each
+cycle, so that the errors of the kit's unit caps (0.69 % sigma each) are
+shaped by the loop. The plain modulator is the specified product and every
+row of the specification is judged on it; the variant is judged beside it on
+its own rows (design note on threshold rotation).
+
 The document "saunify datasheet" gives every figure with the run that made it.
 
 ## Block diagram
@@ -30,6 +38,9 @@ The document "saunify datasheet" gives every figure with the run that made it.
  TEST1, TEST0 --> test decode (AVDD)                                                          |
  CLK --> clock generator (P1, P1D, P2, P2D, STB, P2I)   string on VREF: taps T7..T21, VCM = T14, T18 and T10 to the input select
  bias cell (beta multiplier with start-up) --> OTA1, OTA2
+
+ rotated variant: divider on VREF (VCM, T15, T18, T10)   rotator: two ring strings on VREF, cut at the pointer --> REFP/REFN of each comparator
+                  D[14:0] --> pointer p = (p + ones) mod 15 on P1 --> SEL[14:0], SELB[14:0] --> rotator;  rot --> decimator counts plainly
 ```
 
 In production test the bridge is cut off and integrator 1 samples VCM on both
@@ -68,6 +79,9 @@ The picture is made by `make core-png` (layout/plot_core.py in KLayout).
 | saunify_comparator | 21.0 x 40.8 um | 176 fF | design note on the comparator layout |
 | saunify_levelshift | 21.0 x 8.25 um | 27 fF | design note on the level shifter layout |
 | saunify_unitcaps | 122.3 x 63.6 um | 901 fF | design note on the unit-cap and string layout; every unit with the same neighbours, DAC elements within +-0.0025 % |
+| saunify_quantizer_rot | 327.8 x 106.63 um | | the rotated row: divider, rotator, the same comparators and level shifters; select pins at the right edge |
+| saunify_rotator | 322 x 46.4 um | REFP 21 fF, REFN 18 fF a node | two ring strings, 120 transistors and 34 resistors, node j under comparator j |
+| saunify_vcmdiv | 82.6 x 7.85 um | | VCM, T15, T18 and T10 from five resistors, no unused taps |
 
 Wiring of the drawn row per net class, every capacitor counted on both its
 nets, from `signoff extract signoff/saunify_quantizer.toml saunify_quantizer`
@@ -85,12 +99,18 @@ at commit 58a6828 and `python3 layout/quantizer_wiring.py`:
 
 The row is judged by `signoff run signoff/saunify_quantizer.toml`: DRC in
 Magic and the kit's KLayout deck, LVS, extraction, the planted fault of two
-crossed tap risers, and latch_settle_row. In the `.ci/run` of commit 8239b16 it
+crossed tap risers, and latch_settle_row; the rotated row, the rotator and the
+divider in the same configuration, with latch_settle_row_rot at pointer 0 and
+at pointer 9 (a wrapped block), the rotator map at ss and a planted swap of
+two select lines. In the `.ci/run` of commit 8239b16 it
 gave SIGNOFF PASS, with all 30 latch outputs within 0.129 mV of their rails at
 ss (limit 1 mV; worst latch 6, LN) and the fault caught by LVS. The settling
-bench drives latch 14 half a threshold step either side of its threshold,
-since the other comparators' kick on the string leaves its taps about 38 mV
-low at the strobe (design note on the quantizer row layout).
+bench drives latch 14 10 mV either side of its resting threshold and prints
+the largest tap-pair error at the strobe, now 111 to 149 ns after P2, when the
+taps are back within 0.5 mV at ss. Latch 14 did not follow 0.5 or 2 mV: the
+other latches kick the shared taps as they regenerate, and it trips 4 to 6 mV
+below its resting threshold (design review finding 36; listed in
+signoff/pending).
 
 LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
 latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
@@ -203,6 +223,20 @@ from the string's tap pairs, which sit 16 to 24 mV low when the latches strobe
 | AVDD | supply | 1.7 to 1.9 V | analog supply |
 | AVSS | supply | 0 V | ground |
 
+## Ports of saunify_modulator_rot
+
+The ports of saunify_modulator, and:
+
+| port | direction | level | meaning |
+|---|---|---|---|
+| SEL0 .. SEL14 | in | 0 / AVDD | one-hot pointer from the logic; the segment into ring node p is open |
+| SELB0 .. SELB14 | in | 0 / AVDD | complements of SEL |
+| P1 | out | 0 / AVDD | the sampling phase, which clocks the pointer once P2 has opened |
+
+ROT is the rot input of the pointer and the decimator; with it low the pointer
+holds p = 0 and the rotated modulator compares latch j with threshold j, as
+the plain one does.
+
 ## Decimator
 
 rtl/saunify_decimator.sv runs on the modulator clock and samples D[14:0] on
@@ -302,6 +336,8 @@ Other targets:
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
 | `make test-modes` | the production test modes on the whole modulator at ss and ff (six transistor runs, outside CI) |
+| `make modulator-rot` | the rotated modulator with ROT high at ss and ff (six transistor runs, outside CI) |
+| `make agreement-full` | model against transistors near full scale at tt (one transistor run, outside CI) |
 | `make core-png` | the picture of the drawn core |
 | `make schematic-png` | the pictures of the OTA1 and comparator schematics, from xschem |
 | `make extracted` | the comparator's and the quantizer row's extractions with their fingers merged and dummies dropped, which the benches simulate |
@@ -341,7 +377,7 @@ number of corners signoff starts side by side.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics drawn with wires, the input select, integrators, quantizer and modulator as SPICE |
+| cells/ | leaf cells as xschem schematics drawn with wires; the input select, integrators, quantizers, rotator and modulators as SPICE |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script of the core picture |
 | model/ | real-number model of the modulator and its record bench (SystemVerilog, Icarus) |
 | rtl/ | the decimator, the rotation pointer and their top (SystemVerilog) |

@@ -78,36 +78,106 @@ copy of the RTL's majority on all 2^15 patterns in a check run once, outside
 the tests). With rotation on, the decimator must take the plain ones count of
 D[14:0], which is exactly the DAC charge whatever the pattern.
 
-## Cost on transistors
-- **Threshold selection.** A barrel shift of the 15 tap pairs in four stages
-  (rotate by 1, 2, 4 and 8 under the pointer's bits) needs a 2-to-1 selector
-  on each of the 30 tap lines in each stage, 240 switches. The taps span
-  0.375 to 1.125 V, and an NMOS alone with its gate at AVDD is nearly off at
-  1.125 V at ss and -40 C, so the upper taps need transmission gates: about
-  480 transistors. The modulator has about 670 now (the quantizer 465, each
-  integrator 48, the clock generator 94, the bias cell 16), so the transistor
-  runs would carry about 70 % more devices, and each run of 224 cycles would
-  cost perhaps 3 to 4 more core-minutes on top of its 6.
-- **Settling.** The comparators take their tap pair in P2, 35 to 50 ns before
-  the strobe. Four switches in series (a few kOhm) add little to the string's
-  own source impedance (tens of kOhm at mid-string) into the 59 fF input caps.
-  The pointer changes at the rising edge of P1, so the shifter has all of P1
-  to settle, and the charge of its internal nodes lands on the taps while no
-  comparator is connected.
-- **Pointer logic.** The pointer registers (p + ones of D) mod 15 at the
-  rising edge of P1, formed from D while it holds through P2: a 15-input ones
-  count, a 5-bit sum less 15 when it reaches 15 (an end-around carry would
-  close a combinational loop), four flip-flops and the select drivers, about
-  60 standard cells. It is logic with its own bench and flow, and would run in
-  the transistor benches through d_cosim.
-- **Decimator.** A mode input that bypasses the bubble correction.
+## On transistors: a variant, not a mode
+Rotation is built as a variant with its own modulator (saunify_modulator_rot)
+and its own drawn row (saunify_quantizer_rot), judged in the configurations of
+the product beside the plain loop. The plain product keeps its netlist and its
+run cost. A mode would put the rotator and the pointer into every transistor
+run of CI, and no rotator came near the 20 % budget of design review finding
+42.
 
-## Next step
-Rotation turns the kit's own unit mismatch from 55.9 dB worst to 86.3 dB on
-the model, so it removes the largest gap between the drawn array and the
-mismatch row. The cost is in simulation time more than in area or power. A
-first transistor step would be the shifter alone on the drawn string with the
-15 comparators, judged on threshold settling at the strobe.
+### Rotators tried
+Each was placed in the extracted plain row of the modulator deck at tt
+(30 cycles, +half scale, KLU, the bench's options) and run side by side with
+the plain deck on this 8-core machine (folders under /work/gen, outside the
+project). The select lines were held at pointer 0 unless stated.
+
+| rotator | devices added | CPU per cycle against the plain deck |
+|---|---|---|
+| four-stage barrel shift, transmission gates of minimum size | 480 transistors | +96 % |
+| two ring strings, native NMOS segment switches, schematic | 90 transistors, 34 res_xhigh_po | +59 % |
+| the same with ideal resistors (not buildable; the share of the kit's resistors) | 90 transistors | +20 % |
+| built: two ring strings, transmission-gate segments, drawn and extracted, pointer through d_cosim | 120 transistors, 34 res_xhigh_po, 30 select lines | +118 % (5.99 against 2.74 s a cycle, four runs side by side) |
+
+The built row with its select lines held at pointer 0 ran at 4.13 s a cycle
+and with the pointer at 4.62 s (two runs side by side), so the pointer and its
+bridges add about 12 %, mostly in time points. The kit's poly resistor is a
+behavioural element of its own voltage, and 34 of them cost more than the 90
+switches. Device bypass, which would cut this, moves the mean code and stays
+off (finding 42).
+
+The native-device ring failed on function too: with its gate at 0 V the
+nfet_03v3_nvt does not open the cut across 0.75 V, and its leakage shortened
+the ring's span by 8 to 14 % at ss and ff. The ring's top feed first used a
+0.42 um standard pfet, which dropped 0.24 V at ss; the feeds are now low-Vt
+devices of 2 and 4 um.
+
+### The rotator
+Two ring strings of the string's own unit (res_xhigh_po_1p41, 7.6 um), 15
+segments and two 7-unit ends each. Ring P node j is REFP_j and ring N node j
+is REFN_j, each comparator on its own node. At pointer p the segment into node
+p opens; ring P takes its bottom end at node p and its top at node p - 1, ring
+N the reverse. Each segment is a transmission gate (lvt 4/0.15 and 8/0.35),
+each node has a bottom feed (lvt NMOS 2/0.15) and a top feed (lvt PMOS
+4/0.35): 120 transistors on 30 select lines, the pointer's one-hot SEL and its
+complement, driven from the pointer's flip-flops with no transistor stage. The
+rings draw 10 uA more from VREF. At pointer 0 the rotator gives the plain
+mapping, so ROT low is the specified loop.
+
+The rotator map (`rotator_map`, a DC sweep of the pointer on the extracted
+rotator) reads each latch's threshold at all 15 pointer values:
+
+| corner | largest error against the threshold at pointer 0 | largest error against (k - 7) 2 VREF / 28 | span T21 - T7 |
+|---|---|---|---|
+| ss, 1.7 V, -40 C | 0.00004 mV | 20.5 mV | 1.541 V |
+| tt | 0.0001 mV | 9.7 mV | 1.519 V |
+| ff, 1.9 V, 105 C | 0.00000001 mV | 5.9 mV | 1.512 V |
+
+The span is 1 to 3 % wider than the string's 1.5 V: the segment gates add to
+each segment and the feeds to the ends. That is a quantizer gain 1 to 3 %
+lower, which the loop does not notice; the error to the ideal is mostly that
+gain (3 mV INL at ss in the schematic sweep).
+
+### The pointer
+rtl/saunify_pointer.sv registers (p + ones of D) mod 15 with a 5-bit sum less
+15 (finding 35), and the one-hot select lines from flip-flops, so no decode
+glitch reaches a switch. In the transistor runs it is clocked by P1, which the
+rotated modulator brings out: a pointer on CLK moved the rings 2.7 ns after
+the clock edge, while P2 was still falling and the comparators were still on
+their ring nodes (finding 32). The decimator takes the plain ones count while
+its registered rot is high (finding 31). Pointer and decimator go through the
+flow as one top, saunify_digital.
+
+### Row, strobe and settling
+In P2 the comparators' input capacitors move onto their ring nodes, and the
+rings recover much more slowly than the string. At ss, in the extracted
+rotated row with the strobe held off, the largest tap-pair error was 247 mV
+20 ns into P2 and fell with a time constant near 100 ns: 82 mV at 100 ns,
+3.7 mV at 400 ns and 0.41 mV at 600 ns. The plain row was at 0.44 mV after
+100 ns. Each ring node carries two segment gates and two feeds besides its
+comparator.
+
+The strobe moved from 35 to 50 ns after P2 to 111 to 149 ns (clock generator,
+0.42/12 on a 15.2 um MIM square), where the plain row's taps are back within
+0.35 mV at ss. It was then moved on to 478 to 609 ns (0.42/14 on 30.4 um) to
+suit the rings, but with the strobe that far from any edge of the bench's
+sources KLU jumped to false solutions at the strobe edge: in the plain loop at
+tt (VCM to -3.2 V and AVDD to 2.25 V at cycle 82 of the -half-scale run) and
+in the rotated loop (VCM to 0.23 V and both outputs of integrator 2 to
+-0.66 V at cycle 5). It went back to 111 to 149 ns, which the plain product's
+runs had passed with no rerun. The rotated row therefore decides about 50 mV
+from its resting thresholds at ss, as the plain row did before, and its
+settling bench drives the latch at threshold 14 half a step either side; the
+row's rings need either a strobe near 600 ns that the runs survive or half the
+ring impedance (open, signal/pending).
+
+In the rotated row the ten taps of the string that no comparator used jumped
+to hundreds of volts at power-up (design note on the string runaway); the row
+has a divider with only VCM, T15, T18 and T10 in its place. The select lines
+of the transistor runs rise with AVDD, as the pointer's logic supply does: held
+at 1.8 V from the first time point by the bridges, they drove every ring node
+and both outputs of integrator 2 to -0.7 V during the supply ramp, on KLU and
+on Sparse.
 
 ## Failure: the pointer hung the transient in d_cosim
 The first wrapper for the transistor runs put p, sel and selb on one output
