@@ -14,8 +14,7 @@ Vp1d p1ds 0 pulse(0 {vdd} 20n {tr} {tr} {half-32n} {period})
 Vp1db p1dbs 0 pulse({vdd} 0 20n {tr} {tr} {half-32n} {period})
 Vp2 p2s 0 pulse(0 {vdd} {half+20n} {tr} {tr} {half-52n} {period})
 Vp2b p2bs 0 pulse({vdd} 0 {half+20n} {tr} {tr} {half-52n} {period})
-* the strobe as the clock generator places it at tt, 125 ns after P2
-Vstb stbs 0 pulse(0 {vdd} {half+145n} {tr} {tr} {half-97n} {period})
+Vstb stbs 0 pulse(0 {vdd} {half+60n} {tr} {tr} {half-12n} {period})
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
 Rp1d p1ds p1d 1k

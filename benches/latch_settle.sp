@@ -14,8 +14,7 @@ Vp1d p1ds 0 pulse(0 {vdd} 20n {tr} {tr} {half-32n} {period})
 Vp1db p1dbs 0 pulse({vdd} 0 20n {tr} {tr} {half-32n} {period})
 Vp2 p2s 0 pulse(0 {vdd} {half+20n} {tr} {tr} {half-52n} {period})
 Vp2b p2bs 0 pulse({vdd} 0 {half+20n} {tr} {tr} {half-52n} {period})
-* the strobe as the clock generator places it at ss, 150 ns after P2
-Vstb stbs 0 pulse(0 {vdd} {half+170n} {tr} {tr} {half-122n} {period})
+Vstb stbs 0 pulse(0 {vdd} {half+60n} {tr} {tr} {half-12n} {period})
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
 Rp1d p1ds p1d 1k
@@ -56,7 +55,7 @@ save outp outn vref
 tran 0.5n 15.7u 0 2n
 linearize outp outn vref
 
-* Both decisions are read as P2 starts to fall, 3.71 us after the strobe.
+* Both decisions are read as P2 starts to fall, 3.82 us after the strobe.
 * Half a period after the strobe the latch is already back in reset.
 let first = floor((7.8125u - 30n)/0.5n)
 let second = floor((2*7.8125u - 30n)/0.5n)

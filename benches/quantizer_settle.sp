@@ -14,8 +14,7 @@ Vp1d p1ds 0 pulse(0 {vdd} 20n {tr} {tr} {half-32n} {period})
 Vp1db p1dbs 0 pulse({vdd} 0 20n {tr} {tr} {half-32n} {period})
 Vp2 p2s 0 pulse(0 {vdd} {half+20n} {tr} {tr} {half-52n} {period})
 Vp2b p2bs 0 pulse({vdd} 0 {half+20n} {tr} {tr} {half-52n} {period})
-* the strobe as the clock generator places it at ss, 150 ns after P2
-Vstb stbs 0 pulse(0 {vdd} {half+170n} {tr} {tr} {half-122n} {period})
+Vstb stbs 0 pulse(0 {vdd} {half+60n} {tr} {tr} {half-12n} {period})
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
 Rp1d p1ds p1d 1k
@@ -24,18 +23,17 @@ Rp2 p2s p2 1k
 Rp2b p2bs p2b 1k
 Rstb stbs stb 1k
 
-* integrator 2 stand-in, 10 mV past latch 14's resting threshold (T21 - T7
-* before any kick), sign flipped for the second decision; latches 0 to 13 are
-* above theirs. The resting taps come from the operating point. At ss the taps
-* are back within 0.35 mV at the strobe, but latch 14 trips 4 to 6 mV below
-* its resting threshold: the other latches kick the shared taps as they
-* regenerate while it still resolves, and 0.5 mV and 2 mV either side did not
-* flip it (design review finding 36).
+* integrator 2 stand-in, half a threshold step (53.6 mV) past latch 14's
+* resting threshold (T21 - T7 before any kick), sign flipped for the second
+* decision; latches 0 to 13 are above theirs. The resting taps come from the
+* operating point. At ss the row's kick leaves the taps about 38 mV from rest
+* at the strobe, 40 ns into P2, so 0.5 mV does not flip latch 14 (design
+* review finding 36).
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
 Vthr thr 0 0
 Vmid mid 0 0.75
-Binp inps 0 v = v(mid) + v(thr)/2 + 5m*v(sign)
-Binn inns 0 v = v(mid) - v(thr)/2 - 5m*v(sign)
+Binp inps 0 v = v(mid) + v(thr)/2 + 26.78m*v(sign)
+Binn inns 0 v = v(mid) - v(thr)/2 - 26.78m*v(sign)
 Rinp inps inp 10k
 Rinn inn inns 10k
 
@@ -116,8 +114,8 @@ linearize vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 
 
 * largest tap-pair error at both strobes against its resting value, the
 * operating point at which the transient starts
-let strobe1 = floor((3.90625u + 170n)/0.5n)
-let strobe2 = floor((7.8125u + 3.90625u + 170n)/0.5n)
+let strobe1 = floor((3.90625u + 60n)/0.5n)
+let strobe2 = floor((7.8125u + 3.90625u + 60n)/0.5n)
 let tap_worst = 0
 let tap_worst_pair = -1
 let pair = xq.t7 - xq.t21
@@ -288,7 +286,7 @@ end
 echo "tap_error_pair = $&tap_worst_pair"
 echo "tap_error_at_strobe_mv = $&tap_worst"
 
-* Both decisions are read as P2 starts to fall, 3.71 us after the strobe.
+* Both decisions are read as P2 starts to fall, 3.82 us after the strobe.
 let first = floor((7.8125u - 30n)/0.5n)
 let second = floor((2*7.8125u - 30n)/0.5n)
 let worst = 0

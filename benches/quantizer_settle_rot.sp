@@ -15,8 +15,7 @@ Vp1d p1ds 0 pulse(0 {vdd} 20n {tr} {tr} {half-32n} {period})
 Vp1db p1dbs 0 pulse({vdd} 0 20n {tr} {tr} {half-32n} {period})
 Vp2 p2s 0 pulse(0 {vdd} {half+20n} {tr} {tr} {half-52n} {period})
 Vp2b p2bs 0 pulse({vdd} 0 {half+20n} {tr} {tr} {half-52n} {period})
-* the strobe as the clock generator places it at ss, 150 ns after P2
-Vstb stbs 0 pulse(0 {vdd} {half+170n} {tr} {tr} {half-122n} {period})
+Vstb stbs 0 pulse(0 {vdd} {half+60n} {tr} {tr} {half-12n} {period})
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
 Rp1d p1ds p1d 1k
@@ -60,8 +59,9 @@ Vselb14 selb14 0 {vdd}
 * integrator 2 stand-in, half a threshold step (53.6 mV) past the resting
 * threshold of the latch that holds threshold 14 (latch 14 at pointer 0, latch
 * 8 at pointer 9), sign flipped for the second decision; the other latches are
-* above theirs. At ss the rings are still about 50 mV from rest at the strobe,
-* 150 ns into P2 (design note on threshold rotation).
+* above theirs. The rings recover with a time constant near 100 ns at ss, so
+* they are far from rest at the strobe, 40 ns into P2 (design note on threshold
+* rotation).
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
 Vthr thr 0 0
 Vmid mid 0 0.75
@@ -153,8 +153,8 @@ let settle_worst = 0
 let tap_worst = 0
 let right = 1
 * tap-pair error at both strobes against the operating point
-let strobe1 = floor((3.90625u + 170n)/0.5n)
-let strobe2 = floor((7.8125u + 3.90625u + 170n)/0.5n)
+let strobe1 = floor((3.90625u + 60n)/0.5n)
+let strobe2 = floor((7.8125u + 3.90625u + 60n)/0.5n)
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let pair = xq.refp$j - xq.refn$j
   let err = 1000*abs(pair[strobe1] - pair[0])
@@ -217,8 +217,8 @@ let settle_worst = 0
 let tap_worst = 0
 let right = 1
 * tap-pair error at both strobes against the operating point
-let strobe1 = floor((3.90625u + 170n)/0.5n)
-let strobe2 = floor((7.8125u + 3.90625u + 170n)/0.5n)
+let strobe1 = floor((3.90625u + 60n)/0.5n)
+let strobe2 = floor((7.8125u + 3.90625u + 60n)/0.5n)
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let pair = xq.refp$j - xq.refn$j
   let err = 1000*abs(pair[strobe1] - pair[0])

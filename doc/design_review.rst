@@ -437,14 +437,14 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        into P2, so the thresholds move with the signal and quantizer_settle
        had to drive latch 14 from 53.6 mV.
      - major
-     - The strobe moved to 111 to 149 ns after P2, P2I after it; at ss the
-       plain row's largest tap-pair error at the strobe is then 0.34 mV.
-       Driven 0.5 mV and 2 mV either side of its resting threshold, latch
-       14 did not follow: the other latches kick the shared taps as they
-       regenerate while it still resolves, and it trips 4 to 6 mV below
-       that threshold, so the bench drives it 10 mV either side. A strobe
-       at 478 to 609 ns, for the rotated row, made KLU jump at the strobe
-       edge and was taken back (design note on threshold rotation).
+     - Open. quantizer_settle prints the largest tap-pair error at the
+       strobe. A strobe 111 to 149 ns after P2 brought it to 0.43 mV at
+       ss, but there latch 14 still trips 4 to 6 mV below its resting
+       threshold (the other latches kick the shared taps as they
+       regenerate), and in the CI run of 9d02940 the modulator's runs
+       jumped to false solutions four times on KLU and once on Sparse,
+       failing the ss row. The strobe is back at 35 to 50 ns, and the bench
+       drives half a step (design note on threshold rotation; signoff/pending).
      - quantizer_settle (tap_error_at_strobe_mv); model_agreement
        (codes_differing at every corner)
    * - 37
@@ -484,9 +484,8 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
      - Measured on the extracted rotated row at ss: a time constant near
        100 ns, 3.7 mV at 400 ns and 0.41 mV at 600 ns after P2, so the
        rings need a strobe near 600 ns or half their impedance. Neither is
-       built: the late strobe made the runs jump to false solutions. The
-       rotated row decides about 50 mV from rest at ss, and its settling
-       bench drives half a step.
+       built: a strobe at 478 to 609 ns made the runs jump to false
+       solutions at its edge.
      - quantizer_settle_rot (tap_error_at_strobe_mv); open in the pending
        list
    * - 41

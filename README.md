@@ -105,12 +105,11 @@ at pointer 9 (a wrapped block), the rotator map at ss and a planted swap of
 two select lines. In the `.ci/run` of commit 8239b16 it
 gave SIGNOFF PASS, with all 30 latch outputs within 0.129 mV of their rails at
 ss (limit 1 mV; worst latch 6, LN) and the fault caught by LVS. The settling
-bench drives latch 14 10 mV either side of its resting threshold and prints
-the largest tap-pair error at the strobe, now 111 to 149 ns after P2, when the
-taps are back within 0.5 mV at ss. Latch 14 did not follow 0.5 or 2 mV: the
-other latches kick the shared taps as they regenerate, and it trips 4 to 6 mV
-below its resting threshold (design review finding 36; listed in
-signoff/pending).
+bench drives latch 14 half a threshold step either side of its resting
+threshold and prints the largest tap-pair error at the strobe, about 38 mV at
+ss: the other comparators' kick on the string is still settling 40 ns into
+P2. A later strobe made the modulator's runs jump to false solutions and was
+taken back (design review finding 36; listed in signoff/pending).
 
 LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
 latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about

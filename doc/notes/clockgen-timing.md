@@ -9,20 +9,15 @@ With 0.15 um logic, the cell drew 1.64 uA with the clock stopped at ff, 105 C, a
 ## Supply current against the budget
 At tt the bench measures 1.25 uA. Of that, 1.01 uA charges the eleven 0.4 pF loads (11 x 0.4 pF x 1.8 V x 128 kHz), so the generator itself uses about 0.23 uA. The loads are the switch gates, so they belong to the 2 uA shared by the clock generator and the level restorers (saunify architecture, section Blocks).
 
-## Strobe later in P2
+## Strobe later in P2: tried, taken back
 In P2 every comparator moves its input caps onto its tap pair, and at ss the
-string's taps were still 38 mV from rest at the strobe 40 ns later (design
-review finding 36). The strobe's delay element now charges a 15.2 um MIM
-square instead of 7.6 um through the same 0.42/12 device: the clockgen bench
-reads the strobe 124 ns after P2 at tt, 149 ns at ss and 111 ns at ff, P2I
-18 to 25 ns after it, and the strobe falling 27 to 39 ns after P1 as before
-(`signoff sim signoff/saunify.toml clockgen --corner tt,ss,ff`). Integration
-keeps 3.7 us of P2 at ss.
-
-A longer delay, 0.42/14 on a 30.4 um square (strobe 478 to 609 ns after P2),
-was tried for the rotated row's rings. With the strobe that far from every
-edge of the bench's sources, the transient arrived at it with long time steps,
-and KLU jumped to false solutions at the strobe edge in the plain loop and in
-the rotated one (design note on threshold rotation), so it was taken back.
-With a 0.42/20 device instead, the clockgen bench's operating point failed at
-ss, and L = 48 is past the model's bins.
+string's taps are still 38 mV from rest at the strobe 40 ns later (design
+review finding 36). Two later strobes were tried through the delay element's
+cap. On a 15.2 um MIM square instead of 7.6 um the clockgen bench read the
+strobe 124 ns after P2 at tt, 149 ns at ss and 111 ns at ff, P2I 18 to 25 ns
+after it, and the strobe falling 27 to 39 ns after P1 as before (`signoff sim
+signoff/saunify.toml clockgen --corner tt,ss,ff`); 0.42/14 on a 30.4 um square
+gave 478 to 609 ns. With either, the modulator's transient runs jumped to false
+solutions much more often (design note on threshold rotation), so the element
+is back at 0.42/12 on 7.6 um. A 0.42/20 device failed the clockgen bench's
+operating point at ss, and L = 48 is past the model's bins.

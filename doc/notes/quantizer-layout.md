@@ -109,17 +109,16 @@ in the row, but regeneration is not what the row adds: the lone comparator
 settles from 0.5 mV to 0.0010 mV of its rail (latch_settle), and the row's
 figure is the worst of all 30 outputs at both reads.
 
-## The strobe moved, and the kick at the decision
-The strobe now comes 111 to 149 ns after P2 (design review finding 36). At
-ss the largest tap-pair error at the strobe is under 0.5 mV, and the bench
-prints it (tap_error_at_strobe_mv). Driven 0.5 mV and then 2 mV either side of
-T21 - T7 at rest, latch 14 still decided high both times; from 10 mV it
-follows. It trips 4 to 6 mV below its resting threshold, because the other
-14 latches regenerate at the same strobe and kick the taps they share with it
-(comparator 0 sits on T7 and T21 too) while latch 14, with the smallest input,
-still resolves. The bench drives 10 mV either side, and the case stays in
-signoff/pending. Like the old tap error it is a threshold error inside the
-loop, a few mV against the 8 mV of the comparator offset row.
+## A later strobe, and the kick at the decision
+With the strobe moved to 111 to 149 ns after P2 (tried, then taken back: design
+note on the clock generator) the taps were within 0.43 mV of rest at the strobe
+at ss, and the bench printed it (tap_error_at_strobe_mv). Driven 0.5 mV and
+then 2 mV either side of T21 - T7 at rest, latch 14 still decided high both
+times; from 10 mV it followed. It trips 4 to 6 mV below its resting threshold,
+because the other 14 latches regenerate at the same strobe and kick the taps
+they share with it (comparator 0 sits on T7 and T21 too) while latch 14, with
+the smallest input, still resolves. With the strobe back at 40 ns the bench
+drives half a step again and prints the tap error, about 38 mV.
 
 ## Settling of the row
 `signoff run signoff/saunify_quantizer.toml` in the `.ci/run` of commit

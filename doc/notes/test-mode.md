@@ -27,7 +27,7 @@ The taps drive Cs1 (28.125 Cu, about 1 pF a side) only in P1; in P2 the
 sampling switches are open and XP and XN carry only their switches. T18 and
 T10 see about 70 kOhm of string, T14 (VCM) 75 kOhm and its decoupling cap, so
 the time constant is about 70 ns against a P1 of 3.9 us. The comparators
-move their input caps to their tap pairs in P2, 111 to 149 ns before the
+move their input caps to their tap pairs in P2, 35 to 50 ns before the
 strobe, when the test switches draw nothing, so the thresholds that share T18
 and T10 are not moved at the decision. This was worked out from the
 resistances and the timing, not simulated on its own; the test_modes bench

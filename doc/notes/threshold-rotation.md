@@ -107,8 +107,9 @@ switches. Device bypass, which would cut this, moves the mean code and stays
 off (finding 42).
 
 The native-device ring failed on function too: with its gate at 0 V the
-nfet_03v3_nvt does not open the cut across 0.75 V, and its leakage shortened
-the ring's span by 8 to 14 % at ss and ff. The ring's top feed first used a
+nfet_03v3_nvt does not open the cut across 0.75 V, and its leakage grew with
+its width and shortened the ring's span by 8 to 13 % at ff (DC sweeps of the
+schematic rotator at 1, 2 and 4 um). The ring's top feed first used a
 0.42 um standard pfet, which dropped 0.24 V at ss; the feeds are now low-Vt
 devices of 2 and 4 um.
 
@@ -157,19 +158,24 @@ rotated row with the strobe held off, the largest tap-pair error was 247 mV
 100 ns. Each ring node carries two segment gates and two feeds besides its
 comparator.
 
-The strobe moved from 35 to 50 ns after P2 to 111 to 149 ns (clock generator,
-0.42/12 on a 15.2 um MIM square), where the plain row's taps are back within
-0.35 mV at ss. It was then moved on to 478 to 609 ns (0.42/14 on 30.4 um) to
-suit the rings, but with the strobe that far from any edge of the bench's
-sources KLU jumped to false solutions at the strobe edge: in the plain loop at
-tt (VCM to -3.2 V and AVDD to 2.25 V at cycle 82 of the -half-scale run) and
-in the rotated loop (VCM to 0.23 V and both outputs of integrator 2 to
--0.66 V at cycle 5). It went back to 111 to 149 ns, which the plain product's
-runs had passed with no rerun. The rotated row therefore decides about 50 mV
-from its resting thresholds at ss, as the plain row did before, and its
-settling bench drives the latch at threshold 14 half a step either side; the
-row's rings need either a strobe near 600 ns that the runs survive or half the
-ring impedance (open, signal/pending).
+The strobe was not moved in the end; it stays 35 to 50 ns after P2. Two
+later strobes were tried in the clock generator. With 0.42/12 on a 15.2 um MIM
+square (111 to 149 ns after P2) the plain row's taps were back within 0.43 mV
+at the strobe at ss, but in the `.ci/run` of 9d02940 the plain modulator's
+runs jumped to false solutions four times on KLU (AVDD to 2.49 V at ff, VCM to
+1.88 V and AVDD to 2.02 and 2.09 V in other runs), and the ss run at zero
+input failed on Sparse as well (VCM to 1.97 V at cycle 80), where earlier CI
+runs needed one rerun in 34. With 0.42/14 on 30.4 um (478 to 609 ns), set
+for the rings, the runs jumped at the strobe edge in the plain loop at tt (VCM
+to -3.2 V, AVDD to 2.25 V at cycle 82) and in the rotated loop (VCM to
+0.23 V, both outputs of integrator 2 to -0.66 V). A strobe far from the edges
+of the bench's sources meets the transient with long time steps; the jumps
+were not traced further. So the plain row still decides about 38 mV from its
+resting taps at ss and the rotated row much further, and both settling benches
+drive half a step either side of the resting threshold. This is open in
+signoff/pending, with the ways on: a strobe that the runs survive (a
+breakpoint of the bench's sources just before it, not tried), or lower string
+and ring impedance at the cost of VREF current.
 
 In the rotated row the ten taps of the string that no comparator used jumped
 to hundreds of volts at power-up (design note on the string runaway); the row
