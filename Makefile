@@ -98,9 +98,9 @@ model: netlist layout extracted
 agreement-full: netlist layout extracted cosim
 	signoff sim signoff/saunify.toml model_agreement_full --corner tt --samples 0 --at vdd=$(TT_VDD)
 
-# the rotated variant at the slow and fast corners, ROT high, outside CI (six runs)
+# the rotated variant with ROT high at tt, ss and ff, outside CI (nine runs)
 modulator-rot: netlist layout extracted cosim
-	signoff sim signoff/saunify.toml modulator_rot --corner ss,ff --samples 0 --out build/modulator-rot
+	signoff sim signoff/saunify.toml modulator_rot --corner tt,ss,ff --samples 0 --out build/modulator-rot
 
 # production test modes at the slow and fast corners, outside CI (six runs)
 test-modes: netlist layout extracted
