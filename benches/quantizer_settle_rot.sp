@@ -56,17 +56,19 @@ Vselb13 selb13 0 {vdd}
 Vsel14 sel14 0 0
 Vselb14 selb14 0 {vdd}
 
-* integrator 2 stand-in, half a threshold step (53.6 mV) past the resting
-* threshold of the latch that holds threshold 14 (latch 14 at pointer 0, latch
-* 8 at pointer 9), sign flipped for the second decision; the other latches are
-* above theirs. The rings recover with a time constant near 100 ns at ss, so
-* they are far from rest at the strobe, 40 ns into P2 (design note on threshold
-* rotation).
+* integrator 2 stand-in, half a threshold step (53.6 mV) past the threshold
+* that the latch holding threshold 14 sees at the strobe (latch 14 at pointer
+* 0, latch 8 at pointer 9), sign flipped for the second decision; the other
+* latches are above theirs. The rings recover with a time constant near 100 ns
+* at ss, so at the strobe, 40 ns into P2, the kick of all 15 comparators still
+* holds the pairs about 178 mV from rest (design note on threshold rotation).
+* Two short runs with no overdrive read that threshold first.
 Vsign sign 0 pwl(0 1 {period+100n} 1 {period+110n} -1)
+Vod od 0 26.78m
 Vthr thr 0 0
 Vmid mid 0 0.75
-Binp inps 0 v = v(mid) + v(thr)/2 + 26.78m*v(sign)
-Binn inns 0 v = v(mid) - v(thr)/2 - 26.78m*v(sign)
+Binp inps 0 v = v(mid) + v(thr)/2 + v(od)*v(sign)
+Binn inns 0 v = v(mid) - v(thr)/2 - v(od)*v(sign)
 Rinp inps inp 10k
 Rinn inn inns 10k
 
@@ -143,8 +145,24 @@ let vdd_level = v(avdd)
 set vdd_level = "$&vdd_level"
 let thr0 = v(xq.refp14) - v(xq.refn14)
 let mid0 = (v(xq.refp14) + v(xq.refn14))/2
+let thr_mv = 1000*thr0
+echo "resting_threshold_mv_p0 = $&thr_mv"
 alter vthr dc = $&thr0
 alter vmid dc = $&mid0
+* threshold at the first strobe, twice, with the input on it
+alter vod dc = 0
+foreach pass 1 2
+  save xq.refp14 xq.refn14
+  tran 0.5n 4u 0 2n
+  linearize xq.refp14 xq.refn14
+  let at_strobe = floor((3.90625u + 60n)/0.5n)
+  let pair = xq.refp14 - xq.refn14
+  let thr_strobe = pair[at_strobe]
+  alter vthr dc = $&thr_strobe
+end
+let thr_mv = 1000*thr_strobe
+echo "threshold_at_strobe_mv_p0 = $&thr_mv"
+alter vod dc = 26.78m
 save vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.refp0 xq.refn0 xq.refp1 xq.refn1 xq.refp2 xq.refn2 xq.refp3 xq.refn3 xq.refp4 xq.refn4 xq.refp5 xq.refn5 xq.refp6 xq.refn6 xq.refp7 xq.refn7 xq.refp8 xq.refn8 xq.refp9 xq.refn9 xq.refp10 xq.refn10 xq.refp11 xq.refn11 xq.refp12 xq.refn12 xq.refp13 xq.refn13 xq.refp14 xq.refn14
 tran 0.5n 15.7u 0 2n
 linearize vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.refp0 xq.refn0 xq.refp1 xq.refn1 xq.refp2 xq.refn2 xq.refp3 xq.refn3 xq.refp4 xq.refn4 xq.refp5 xq.refn5 xq.refp6 xq.refn6 xq.refp7 xq.refn7 xq.refp8 xq.refn8 xq.refp9 xq.refn9 xq.refp10 xq.refn10 xq.refp11 xq.refn11 xq.refp12 xq.refn12 xq.refp13 xq.refn13 xq.refp14 xq.refn14
@@ -207,8 +225,24 @@ alter vselb9 dc = 0
 op
 let thr0 = v(xq.refp8) - v(xq.refn8)
 let mid0 = (v(xq.refp8) + v(xq.refn8))/2
+let thr_mv = 1000*thr0
+echo "resting_threshold_mv_p9 = $&thr_mv"
 alter vthr dc = $&thr0
 alter vmid dc = $&mid0
+* threshold at the first strobe, twice, with the input on it
+alter vod dc = 0
+foreach pass 1 2
+  save xq.refp8 xq.refn8
+  tran 0.5n 4u 0 2n
+  linearize xq.refp8 xq.refn8
+  let at_strobe = floor((3.90625u + 60n)/0.5n)
+  let pair = xq.refp8 - xq.refn8
+  let thr_strobe = pair[at_strobe]
+  alter vthr dc = $&thr_strobe
+end
+let thr_mv = 1000*thr_strobe
+echo "threshold_at_strobe_mv_p9 = $&thr_mv"
+alter vod dc = 26.78m
 save vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.refp0 xq.refn0 xq.refp1 xq.refn1 xq.refp2 xq.refn2 xq.refp3 xq.refn3 xq.refp4 xq.refn4 xq.refp5 xq.refn5 xq.refp6 xq.refn6 xq.refp7 xq.refn7 xq.refp8 xq.refn8 xq.refp9 xq.refn9 xq.refp10 xq.refn10 xq.refp11 xq.refn11 xq.refp12 xq.refn12 xq.refp13 xq.refn13 xq.refp14 xq.refn14
 tran 0.5n 15.7u 0 2n
 linearize vref lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 xq.refp0 xq.refn0 xq.refp1 xq.refn1 xq.refp2 xq.refn2 xq.refp3 xq.refn3 xq.refp4 xq.refn4 xq.refp5 xq.refn5 xq.refp6 xq.refn6 xq.refp7 xq.refn7 xq.refp8 xq.refn8 xq.refp9 xq.refn9 xq.refp10 xq.refn10 xq.refp11 xq.refn11 xq.refp12 xq.refn12 xq.refp13 xq.refn13 xq.refp14 xq.refn14

@@ -444,7 +444,9 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        regenerate), and in the CI run of 9d02940 the modulator's runs
        jumped to false solutions four times on KLU and once on Sparse,
        failing the ss row. The strobe is back at 35 to 50 ns, and the bench
-       drives half a step (design note on threshold rotation; signoff/pending).
+       drives half a step; in the CI run of 4f8cca9 the error at the strobe
+       was 37.0 mV at ss and every latch output was within 0.130 mV of its
+       rail (design note on threshold rotation; signoff/pending).
      - quantizer_settle (tap_error_at_strobe_mv); model_agreement
        (codes_differing at every corner)
    * - 37
@@ -456,6 +458,8 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        of each ring under comparator j.
      - DRC, LVS and extraction of saunify_rotator and
        saunify_quantizer_rot; latch_settle_row_rot at pointer 0 and 9
+       (0.103 mV at ss in ``signoff sim`` of the working tree after
+       4f8cca9)
    * - 38
      - With nominal caps a wrongly wired rotator gives the same ones count,
        mean code and integrator traces as a right one.
@@ -465,8 +469,12 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        rotator map reads every latch's threshold at all 15 pointer values.
        A planted swap of two select lines, alike in schematic and layout,
        passes LVS and moves a threshold by 459 mV in the map.
-     - rotation_errors (modulator_rot); rotator_map at ss; the fault
-       rotator_select_swapped
+     - the rotation check of modulator_rot, ``make modulator-rot``
+       (none of the counted cycles broke it in the three runs at ss and at
+       ff and the two at +-half scale at tt; the zero-input run at tt stops
+       on a false solution of the rings' end resistors: design note on
+       threshold rotation); rotator_map at ss; the fault
+       rotator_select_swapped (459 mV in the CI run of 4f8cca9)
    * - 39
      - A four-stage barrel shift would make every transistor run at least
        half as dear again.
@@ -475,8 +483,11 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        barrel shift +96 %, native rings +59 %, the built transmission-gate
        rings with the pointer +118 %. No rotator fits, so rotation is a
        variant with its own modulator and row; the plain product keeps its
-       netlist and cost (design note on threshold rotation). The
-       near-full-scale agreement run is ``make agreement-full``.
+       netlist and cost (design note on threshold rotation). The rotated
+       loop's runs (770 to 1,190 CPU s each on KLU, about twice a plain
+       run) are ``make modulator-rot``, outside CI and open in the pending
+       list.
+       The near-full-scale agreement run is ``make agreement-full``.
      - the CPU table of the design note; the CI time printed by .ci/run
    * - 40
      - The rotator's capacitance on each tap slows the kick's recovery.
@@ -485,7 +496,10 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        100 ns, 3.7 mV at 400 ns and 0.41 mV at 600 ns after P2, so the
        rings need a strobe near 600 ns or half their impedance. Neither is
        built: a strobe at 478 to 609 ns made the runs jump to false
-       solutions at its edge.
+       solutions at its edge. At the strobe 40 ns into P2 the kick moves the
+       top threshold from 770.4 to 857.7 mV, alike for every comparator on a
+       ring, so the rotated settling bench drives half a step about the
+       threshold it reads at the strobe.
      - quantizer_settle_rot (tap_error_at_strobe_mv); open in the pending
        list
    * - 41
@@ -493,7 +507,10 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        earlier run.
      - minor
      - The comparator's sigma is read from the comparator_offset row (8 mV)
-       and OTA1's is the architecture's budget (0.8 mV).
+       and OTA1's is the architecture's budget (0.8 mV). In the CI run of
+       4f8cca9 sndr_cap_mismatch read 72.14 dB worst (72.17 dB with the
+       measured sigmas in that of af816b8), the kit-mismatch seeds 56.24 dB
+       plain and 86.60 dB rotated.
      - model bench (comparator_offset_sigma_mv, ota1_offset_sigma_mv);
        sndr_cap_mismatch
    * - 42

@@ -21,8 +21,11 @@ A variant, saunify_modulator_rot, rotates the thresholds among the latches
 and the comparators, and a pointer in the logic moves them by the code each
 cycle, so that the errors of the kit's unit caps (0.69 % sigma each) are
 shaped by the loop. The plain modulator is the specified product and every
-row of the specification is judged on it; the variant is judged beside it on
-its own rows (design note on threshold rotation).
+row of the specification is judged on it. The variant's drawn row is judged
+beside it (DRC, LVS, the rotator map and settling at ss); its transistor
+loop runs are `make modulator-rot`, outside CI, and are not yet clean: the
+run at zero input at tt stops on a false solution of the rings' end
+resistors (design note on threshold rotation; signoff/pending).
 
 The document "saunify datasheet" gives every figure with the run that made it.
 
@@ -102,14 +105,23 @@ Magic and the kit's KLayout deck, LVS, extraction, the planted fault of two
 crossed tap risers, and latch_settle_row; the rotated row, the rotator and the
 divider in the same configuration, with latch_settle_row_rot at pointer 0 and
 at pointer 9 (a wrapped block), the rotator map at ss and a planted swap of
-two select lines. In the `.ci/run` of commit 8239b16 it
-gave SIGNOFF PASS, with all 30 latch outputs within 0.129 mV of their rails at
-ss (limit 1 mV; worst latch 6, LN) and the fault caught by LVS. The settling
-bench drives latch 14 half a threshold step either side of its resting
-threshold and prints the largest tap-pair error at the strobe, about 38 mV at
-ss: the other comparators' kick on the string is still settling 40 ns into
-P2. A later strobe made the modulator's runs jump to false solutions and was
-taken back (design review finding 36; listed in signoff/pending).
+two select lines. In the `.ci/run` of commit 4f8cca9 the plain row's 30
+latch outputs were within 0.130 mV of their rails at ss (limit 1 mV; worst
+latch 6, LN), both planted faults were caught (the crossed risers by LVS, the
+select swap by rotator_map at 459 mV), and the rotator map's largest error
+against pointer 0 was 0.00004 mV. Both settling benches print the largest
+tap-pair error at the strobe: 37.0 mV at ss in the plain row, where the other
+comparators' kick on the string is still settling 40 ns into P2, and 178 mV
+in the rotated row, whose rings recover with a time constant near 100 ns. The
+plain bench drives latch 14 half a threshold step either side of its resting
+threshold. In that run the rotated bench did the same, its latch at threshold
+14 decided low both times, and latch_settle_row_rot gave no figure (SIGNOFF
+OPEN): the kick moves that threshold by 87 mV at the strobe. The rotated bench
+now reads the threshold at the strobe first and drives half a step either side
+of it; `signoff sim` of it at ss gave 0.103 mV at pointers 0 and 9. A later
+strobe made the modulator's runs jump to false solutions and was taken back
+(design review findings 36 and 40; the error at the strobe is listed in
+signoff/pending).
 
 LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
 latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
@@ -130,19 +142,20 @@ is an estimate from .noise. Corners are tt 1.8 V 27 C, ss 1.7 V -40 C and ff
 devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
-made by `.ci/run` on a clean clone of commit af816b8 with an empty HOME. It
-gave SIGNOFF PASS; signoff/pending holds only the project's CI budget row
-(cpu-ci). `signoff run signoff/saunify_quantizer_core.toml` in the
-same run gave SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells,
-the latch row and the planted layout fault), and so did `signoff run
-signoff/saunify_quantizer.toml` (the drawn row). The figure is the worst over the
+made by `.ci/run` on a clean clone of commit 4f8cca9 with an empty HOME,
+which exited 0. It gave SIGNOFF PASS; signoff/pending holds the project's CI
+budget row (cpu-ci) and rows of threshold rotation and the strobe.
+`signoff run signoff/saunify_quantizer_core.toml` in the same run gave
+SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells, the latch row
+and the planted layout fault), and `signoff run
+signoff/saunify_quantizer.toml` SIGNOFF OPEN (the drawn rows, above). The figure is the worst over the
 corners the row names, and the margin is its distance to the limit. The
 datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
 | peak SNDR, 10 Hz to 1 kHz, ss 105 C | model | >= 80 dB | 86.52 dB | 6.52 dB | model |
-| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 72.17 dB | 8.17 dB | model |
+| SNDR, 0.1 % sigma unit caps, worst of 20 seeds | model | >= 64 dB | 72.14 dB | 8.14 dB | model |
 | dynamic range at tt (stretch) | model | >= 86 dB | 88.08 dB | 2.08 dB | model |
 | model against transistors, mean code at +half scale | model_agreement | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | model and extracted core |
 | mean code at 0, +-half scale, typical | modulator | <= 0.5 % FS | 0.000 % FS | 0.500 % FS | extracted core |
@@ -162,8 +175,8 @@ datasheet has the same table with the corner of each figure.
 | decimator bench failures | decimator_tb | 0 | 0 | | RTL |
 | decimator unknown outputs after reset | decimator_reset | 0 | 0 | | RTL |
 | decimator routed violations | decimator_flow | 0 | 0 | | routed |
-| decimator slack, slow corner | decimator_flow | >= 0 ns | 0.589 ns | 0.589 ns | routed |
-| decimator slack, fast corner | decimator_flow | >= 0 ns | 0.214 ns | 0.214 ns | routed |
+| decimator slack, slow corner | decimator_flow | >= 0 ns | 0.799 ns | 0.799 ns | routed |
+| decimator slack, fast corner | decimator_flow | >= 0 ns | 0.211 ns | 0.211 ns | routed |
 
 In the same run the supply current was 19.6 uA at ss and 44.0 uA at ff, and the
 five mismatch samples read 0.000, 0.200, 0.267, 0.200 and 0.133 % FS. The
@@ -179,7 +192,7 @@ time). The four planted faults of this configuration were caught: the bias
 start-up kick on the wrong line by bias_startup, the lost Ci2 plates by
 sndr_peak (53.28 dB), the bridge gates of the test mode's input select given
 NORM and NORMB the wrong way round by sndr_peak (28.77 dB), and the wrong
-padding of the bubble correction by decimator_bench (216 failures).
+padding of the bubble correction by decimator_bench (334 failures).
 
 Every switch onto a summing node is an NMOS alone, since the latch reset kicks
 the DAC top plate above AVDD at ff, 1.7 V and 105 C, where the PMOS of a
@@ -202,11 +215,12 @@ The model keeps each integrator as its differential output, on which the OTA's
 swept gain curve acts, and its common mode, which the CMFB pulls back once a
 cycle. Its peak is set by the quantizer overloading near 0 dBFS, not by
 integrator 1, which stays within 0.35 V a side. With the kit's own unit-cap
-mismatch (0.688 % for the drawn unit) 20 seeds read 56.25 dB worst, and
-rotating the thresholds among the latches raises that to 86.51 dB on the
-model (design note on threshold rotation). model_agreement compares the model
-with the transistors cycle by cycle: with equal codes both integrators step
-within 0.5 mV of the transistors at tt and ss, and the codes that differ come
+mismatch (0.688 % for the drawn unit) 20 seeds read 56.24 dB worst, and
+rotating the thresholds among the latches raises that to 86.60 dB on the
+model, and to 85.10 dB with the ss devices at 105 C (design note on
+threshold rotation). model_agreement compares the model with the
+transistors cycle by cycle: with equal codes both integrators step within
+0.5 mV of the transistors at tt and ss, and the codes that differ come
 from the string's tap pairs, which sit 16 to 24 mV low when the latches strobe
 (datasheet, section Model against transistors).
 
@@ -335,7 +349,7 @@ Other targets:
 | `make curves` | the datasheet curves, from the folders of a `signoff run` in build/signoff/saunify |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (document "Crossings of the operating ranges") |
 | `make test-modes` | the production test modes on the whole modulator at ss and ff (six transistor runs, outside CI) |
-| `make modulator-rot` | the rotated modulator with ROT high at ss and ff (six transistor runs, outside CI) |
+| `make modulator-rot` | the rotated modulator with ROT high at tt, ss and ff, at zero and +-half scale (nine transistor runs, outside CI) |
 | `make agreement-full` | model against transistors near full scale at tt (one transistor run, outside CI) |
 | `make core-png` | the picture of the drawn core |
 | `make schematic-png` | the pictures of the OTA1 and comparator schematics, from xschem |
@@ -361,8 +375,14 @@ drawn row in the modulator, in 5,653 s and 698 core-minutes. On the 8-core
 machine of this change, the run of af816b8 took 3,024 s and 353 core-minutes
 (350.7 user, 2.1 system): the modulator bench 14,393 CPU s for its 27 runs
 and one rerun on Sparse (2,328 s at ss), test_modes 1,459 s for its three
-runs at tt, model_agreement 2,101 s and the model bench 1,245 s. The budget is
-still missed, and the row stays open in signoff/pending with its three
+runs at tt, model_agreement 2,101 s and the model bench 1,245 s. The run of
+4f8cca9 on the same machine took 4,679 s and 410 core-minutes (407.5 user,
+2.2 system): the modulator bench 16,558 CPU s with one rerun on Sparse,
+test_modes 1,591 s, model_agreement 1,915 s, the model bench 1,578 s with
+the rotated seeds at ss and 105 C, and the quantizer configuration 380 s of
+wall time for its three benches; from its 44th minute the nine runs of `make
+modulator-rot` shared the machine's slots, so its wall time is longer than
+the work. The budget is still missed, and the row stays open in signoff/pending with its three
 attempts (design note on the modulator run time).
 
 Each ngspice run of the command benches (modulator, model_agreement, the model's

@@ -104,7 +104,7 @@ settle and 200 counted:
 | 11 | +0.038 % FS | +0.038 % FS | +0.038 % FS |
 | settled by cycle | 14 | 16 | 14 |
 
-tt comes from the CI run of af816b8 (section Electrical characteristics). ss
+tt comes from the CI run of 4f8cca9 (section Electrical characteristics). ss
 and ff come from `make test-modes` (`signoff sim signoff/saunify.toml
 test_modes --corner ss,ff --samples 0`) on the working tree before commit
 f876875, whose netlists list the same devices in another order; the same bench
@@ -124,7 +124,7 @@ production test mode).
 ## Electrical characteristics
 
 Every figure below comes from one `signoff run signoff/saunify.toml`, made by
-`.ci/run` on a clean clone of commit af816b8 with an empty HOME (SIGNOFF
+`.ci/run` on a clean clone of commit 4f8cca9 with an empty HOME (SIGNOFF
 PASS), and is named by the bench of that run. A row holds at every corner it names,
 and its figure is the worst of them. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 105 C, low); the
@@ -143,8 +143,8 @@ block simulations at the same corner, and their noise is an estimate from
 |---|---|---|---|---|---|---|
 | peak SNDR, 10 Hz to 1 kHz | >= 80 dB | 86.52 dB at -0.25 dBFS | 6.52 dB | ss devices, 1.7 V, 105 C | model, extracted core | model |
 | peak SNDR, ff at 105 C (no limit) | | 86.28 dB at -0.25 dBFS | | ff, 1.9 V, 105 C | model, extracted core | model |
-| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 72.17 dB | 8.17 dB | ss (tt 72.69, ff 72.77) | model, extracted core | model |
-| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 56.25 dB, 65.12 dB | | tt | model, extracted core | model |
+| SNDR with 0.1 % sigma unit caps, worst of 20 seeds | >= 64 dB | 72.14 dB | 8.14 dB | ss (tt 72.70, ff 72.78) | model, extracted core | model |
+| SNDR with the kit's unit mismatch (0.688 %), worst and median of 20 seeds (no limit) | | 56.24 dB, 65.21 dB | | tt | model, extracted core | model |
 | dynamic range (stretch) | >= 86 dB | 88.08 dB | 2.08 dB | tt | model, extracted core | model |
 | model against transistors, mean code at +half scale | <= 0.3 % FS | 0.067 % FS | 0.233 % FS | tt (ss 0.000, ff 0.000) | model and transistors | model_agreement |
 | mean code at 0 and +-half scale, typical | <= 0.5 % FS | 0.000 % FS | 0.500 % FS | tt | transistors, extracted core | modulator |
@@ -165,18 +165,19 @@ block simulations at the same corner, and their noise is an estimate from
 | decimator bench failures, 381 outputs | 0 | 0 | | no corner | RTL in Icarus, driven by the model | decimator_tb |
 | decimator unknown outputs after reset | 0 | 0 | | no corner | RTL in Icarus | decimator_reset |
 | decimator routed violations | 0 | 0 | | slow and fast libraries | routed sky130hd | decimator_flow |
-| decimator worst slack, slow corner (ss, 1.60 V, -40 C) | >= 0 ns | 0.589 ns (removal) | 0.589 ns | 5 % derate | routed sky130hd | decimator_flow |
-| decimator worst slack, fast corner (ff, 1.95 V, -40 C) | >= 0 ns | 0.214 ns (hold) | 0.214 ns | 5 % derate | routed sky130hd | decimator_flow |
+| decimator worst slack, slow corner (ss, 1.60 V, -40 C) | >= 0 ns | 0.799 ns (hold) | 0.799 ns | 5 % derate | routed sky130hd | decimator_flow |
+| decimator worst slack, fast corner (ff, 1.95 V, -40 C) | >= 0 ns | 0.211 ns (hold) | 0.211 ns | 5 % derate | routed sky130hd | decimator_flow |
 
-The decimator closes at 10 MHz, so its setup slack is 77.4 ns at the slow
-corner and 79.1 ns at the fast one, and its worst slack is a hold or removal
-check. It is 192 um square at 30 % utilization, with 12,804 um^2 of cells.
+The decimator and the pointer close at 10 MHz as one top, saunify_digital, so
+the setup slack is 65.0 ns at the slow corner and 76.0 ns at the fast one,
+and the worst slack is a hold check. The block is 207.6 um square at 31 %
+utilization, with 15,387 um^2 of cells.
 
 The planted faults of the same run were all caught: the bias start-up kick on
 the wrong line by bias_startup, the lost Ci2 plates by sndr_peak (53.28 dB on
 the model), the test mode's bridge gates with NORM and NORMB swapped by
 sndr_peak (28.77 dB), the wrong padding of the bubble correction by
-decimator_bench (216 failures), in `signoff run
+decimator_bench (334 failures), in `signoff run
 signoff/saunify_quantizer_core.toml` the shifted string tap by LVS, and in
 `signoff run signoff/saunify_quantizer.toml` the crossed tap risers by LVS.
 
@@ -240,20 +241,88 @@ holds that overload too. At tt the same records give 4.6 uV of quantization
 and 4.3 uV of array distortion (17.7 uV before every unit had the same
 neighbours; design note on the unit-cap and string layout).
 
-## Unit-capacitor mismatch
+## Unit-capacitor mismatch and threshold rotation (ROT)
 
 Each latch drives its own unit caps, so their errors are not shaped by the
 loop. The specification's row draws them with 0.1 % sigma. The kit's own MIM
 mismatch for the drawn 4.07 um unit is 0.688 % sigma (2.8 % um over the square
-root of the area, read from the kit's model file by the model bench), and 20
-seeds at that sigma read 56.25 dB worst and 65.12 dB median at tt. Unshaped
+root of the area, read from the kit's model file by the model bench). Unshaped
 errors of 0.1 % would need a 28 um square unit, about 1.6 pF each, which
-would make the array about fifty times larger. On the model, rotating the
-thresholds among the latches (data-weighted averaging on the quantizer side)
-brings the same 20 seeds to 86.51 dB worst and 86.90 dB median, and leaves a
-line 84 dB below full scale near full-scale DC inputs. It needs the decimator to count the ones without
-its bubble correction, and it is not built on transistors (design note on
-threshold rotation).
+would make the array about fifty times larger.
+
+The rotated variant, saunify_modulator_rot, moves the thresholds instead: latch
+j compares with threshold (j - p) mod 15, and the pointer p moves on by the
+code each cycle, so that the latches that fire form a block that starts at p
+and wraps round, each unit is used equally often, and its error is shaped to
+first order. Each latch still drives its own caps. On the model, 20 seeds at
+the kit's sigma, with the comparator and OTA1 offsets drawn at 8 mV and
+0.8 mV (model bench, CI run of 4f8cca9):
+
+| figure | plain | rotated |
+|---|---|---|
+| SNDR, kit mismatch, worst of 20 seeds, tt | 56.24 dB | 86.60 dB |
+| SNDR, kit mismatch, median of 20 seeds, tt | 65.21 dB | 86.89 dB |
+| SNDR, kit mismatch, worst and median, ss devices at 105 C | | 85.10 dB, 85.57 dB |
+| largest in-band line over a DC sweep | -86.2 dBFS at 484 Hz, 0.375 of full scale | -85.3 dBFS at 516 Hz, 0.99 of full scale |
+
+Rotation leaves a tone where the block pattern repeats slowly, near full scale:
+at 0.99 of full scale it is 85.3 dB below full scale and 9.2 dB above a lobe's
+share of the in-band noise, where the plain loop's largest line stands 5.2 dB
+above that share.
+A pressure bridge is a DC signal and may rest there; keep the span below 0.97
+of full scale if such a line matters. With ROT high the decimator counts the
+ones of D as they are, since its bubble correction would alter the wrapped
+blocks.
+
+On transistors the variant has its own drawn row (a divider for VCM and the
+few taps the row still uses, and two ring strings between it and the
+comparators: 120 transistors and 34 resistors more) and runs with the
+pointer's RTL in the loop. Its runs cost about twice the plain ones, so they
+are `make modulator-rot` and not part of CI. The run of the working tree at
+commit 4f8cca9 (ROT high from the supply ramp, 24 cycles to settle and 200
+counted) and the quantizer configuration in the CI run of 4f8cca9 gave the
+figures below; the settling figures of the rotated row come from `signoff
+sim` of its bench at ss on the working tree after that commit.
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| mean code error at 0, +half, -half scale (limit 0.5 % FS) | no figure at 0 (below); +0.067, 0.000 % FS | 0.000, +0.067, 0.000 % FS | +0.067, +0.067, -0.067 % FS | modulator_rot |
+| counted cycles whose latches were not the block at the pointer, of 200 a run | -, 0, 0 | 0, 0, 0 | 0, 0, 0 | modulator_rot |
+| analog supply current | 29.0 uA | 19.6 uA | 44.0 uA | modulator_rot |
+| VREF current | 14.6 uA | 12.6 uA | 17.1 uA | modulator_rot |
+| largest threshold error over the 15 pointer values, against pointer 0 | | 0.00004 mV | | rotator_map |
+| threshold span, end to end | | 1.541 V | | rotator_map |
+| every latch output of the rotated row to its rail in half a period, pointers 0 and 9 (limit 1 mV) | | 0.103 mV | | quantizer_settle_rot |
+| threshold 14 as its latch sees it at the strobe, 770.4 mV at rest, pointers 0 and 9 | | 857.7, 855.9 mV | | quantizer_settle_rot |
+| largest tap-pair error at the strobe, resting drive and drive at the strobe's threshold | | 177.6, 193.9 mV | | quantizer_settle_rot |
+
+At tt the run at zero input, where the pointer wraps every other cycle, left
+the physical range on KLU and on its Sparse rerun, so `make modulator-rot`
+stops there; its +-half-scale runs were read from their folders with the
+bench's own functions. A trace puts the cause in the kit's poly resistor: the
+top end resistors of both rings jumped to a false solution of hundreds of
+volts in one time step just after the strobe; a capacitor on each ring's
+feed nodes, tried on a copy of the extracted row, let that run finish on both
+solvers with no rotation error, and is still to be drawn (design note on
+threshold rotation). The divider and the rings draw VREF current that the plain string
+does not: 14.6 uA at tt against 5.31 uA. The rotator's span is 2.7 % wider
+than the nominal 1.5 V at ss, a quantizer gain that the loop does not need
+trimmed. The rings are still 178 to 194 mV from rest when the latches strobe
+at ss. Every comparator on a ring is kicked alike, so the thresholds keep their
+order, move by 87 mV at the top threshold, and no counted cycle broke the
+block; the rotated settling bench therefore drives its latch half a step
+either side of the threshold it reads at the strobe. The error at the strobe,
+and the plain row's 37.0 mV, are open in signoff/pending (design review
+finding 36).
+
+Which to use: the plain modulator is the specified product, signed off on
+every row of the specification with a unit mismatch of 0.1 %. With the kit's
+own matching it reads about 56 dB; use the rotated variant with ROT high
+where the die's own caps set the accuracy, and keep the input below 0.97 of
+full scale where its tone matters. The variant is not signed off: its
+transistor runs are outside CI, and its run at zero input at tt does not yet
+finish. Its open points are in the design note on
+threshold rotation.
 
 ## Model against transistors
 

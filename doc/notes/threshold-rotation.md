@@ -28,39 +28,28 @@ In the model (`+rotate=1`) every latch keeps its own offset and its own unit
 caps, and only the threshold it compares against moves.
 
 ## Results on the model
-All figures are from the model bench at tt with the block parameters of that
-corner, at the input of the peak (-0.5 dBFS), with the 20 seeds of the
-mismatch row. Each seed also draws the comparator and OTA1 offsets (6.96 mV
-and 0.58 mV sigma). The figures come from the CI run of commit e6d567b.
+The model bench runs the 20 seeds of the mismatch row at the kit's sigma, at
+the input of the peak, with the block parameters of the corner. Each seed
+also draws the comparator and OTA1 offsets, at the comparator row's limit of
+8 mV and at OTA1's budget of 0.8 mV (design review finding 41), so the
+figures hold for any comparator and OTA1 that meet those. The rotated seeds
+run at tt and at the corner of the peak-SNDR row, ss devices at 105 C
+(sndr_kit_rotation_slow_hot_worst_db and _median_db; no row reads them).
+From the CI run of commit 4f8cca9:
 
-| figure | plain | rotated |
-|---|---|---|
-| SNDR, kit mismatch (0.688 %), worst of 20 seeds | 55.93 dB | 86.31 dB |
-| SNDR, kit mismatch, median of 20 seeds | 64.80 dB | 86.80 dB |
-| largest in-band line over the DC sweep | -86.0 dBFS, 2.3 dB above the floor (0 V) | -84.0 dBFS at 625 Hz, 9.8 dB above the floor (0.99 FS) |
-
-The rotated loop is better than the nominal one without rotation (85.1 dB at
-tt), because rotation also shapes the systematic spread of the extracted
-array (design note on the real-number model, noise lines).
-
-The model bench also runs the rotated seeds at the kit's mismatch at the
-corner of the peak-SNDR row, ss at 105 C (sndr_kit_rotation_slow_hot_worst_db
-and _median_db; no row reads them). With the offsets drawn at their limits,
-8 mV for the comparators and 0.8 mV for OTA1 (design review finding 41),
-`signoff sim` of the model bench read:
-
-| figure, rotated, kit mismatch, 20 seeds | tt, 27 C | ss, 105 C |
-|---|---|---|
-| worst | 86.60 dB | 85.10 dB |
-| median | 86.89 dB | 85.57 dB |
-| peak SNDR, nominal caps, for comparison | 87.65 dB | 86.52 dB |
+| figure, kit mismatch (0.688 %), 20 seeds | plain, tt | rotated, tt | rotated, ss at 105 C |
+|---|---|---|---|
+| worst | 56.24 dB | 86.60 dB | 85.10 dB |
+| median | 65.21 dB | 86.89 dB | 85.57 dB |
+| peak SNDR, nominal caps, for comparison | 87.65 dB | | 86.52 dB |
+| largest in-band line over the DC sweep (tt) | -86.2 dBFS at 484 Hz, 5.2 dB above the floor (0.375 FS) | -85.3 dBFS at 516 Hz, 9.2 dB above the floor (0.99 FS) | |
 
 The DC sweep runs seed 1 at the kit's sigma with the model's noise, 16,384
 codes at each of 37 inputs from -full to +full scale, evenly spaced by 1/16 of
 full scale and with 0.97 and 0.99 of full scale added on each side. Rotation
 makes a line where the block pattern repeats slowly, near full scale, where
 the pointer moves by nearly 15 (or 0) each cycle. The largest one, at 0.99 of
-full scale, is 9.8 dB above a lobe's share of the in-band noise and 84 dB
+full scale, is 9.2 dB above a lobe's share of the in-band noise and 85.3 dB
 below full scale. Inputs that close to full scale are past the point where the
 sine's peak SNDR falls (-0.25 dBFS), so the tone is outside the useful range
 for AC signals, but a pressure bridge is a DC signal and may rest there.
@@ -171,11 +160,25 @@ to -3.2 V, AVDD to 2.25 V at cycle 82) and in the rotated loop (VCM to
 0.23 V, both outputs of integrator 2 to -0.66 V). A strobe far from the edges
 of the bench's sources meets the transient with long time steps; the jumps
 were not traced further. So the plain row still decides about 38 mV from its
-resting taps at ss and the rotated row much further, and both settling benches
-drive half a step either side of the resting threshold. This is open in
-signoff/pending, with the ways on: a strobe that the runs survive (a
-breakpoint of the bench's sources just before it, not tried), or lower string
-and ring impedance at the cost of VREF current.
+resting taps at ss (37.0 mV in `signoff sim` of quantizer_settle) and the
+rotated row 178 mV from them (CI run of 4f8cca9). The plain settling bench
+drives latch 14 half a step either side of its resting threshold. In the
+rotated row that drive left the latch at threshold 14 deciding low both
+times, at pointer 0 and at pointer 9, since the kick of all 15 comparators on
+a ring moves its threshold at the strobe by 87 mV, from 770.4 to 857.7 mV at
+pointer 0 and to 855.9 mV at pointer 9; latch_settle_row_rot gave no figure in
+that run. Every comparator on a ring is kicked alike, so the thresholds keep
+their order, and the loop takes the shift as a quantizer gain (no counted
+cycle of the rotated runs broke the block). The rotated bench now reads the
+threshold that latch sees at the strobe, in two short runs with the input on
+it and no overdrive, and drives half a step either side of that: at ss all
+30 outputs reached their rails within 0.103 mV at both pointers, the latch at
+threshold 14 followed the sign, and the largest tap-pair error at the strobe
+was 194 mV (`signoff sim signoff/saunify_quantizer.toml quantizer_settle_rot
+--corner ss` of the working tree after 4f8cca9, 526 CPU s). The error at the
+strobe stays open in signoff/pending, with the ways on: a strobe that the
+runs survive (a breakpoint of the bench's sources just before it, not tried),
+or lower string and ring impedance at the cost of VREF current.
 
 In the rotated row the ten taps of the string that no comparator used jumped
 to hundreds of volts at power-up (design note on the string runaway); the row
@@ -184,6 +187,67 @@ of the transistor runs rise with AVDD, as the pointer's logic supply does: held
 at 1.8 V from the first time point by the bridges, they drove every ring node
 and both outputs of integrator 2 to -0.7 V during the supply ramp, on KLU and
 on Sparse.
+
+### The rotated loop on transistors
+`make modulator-rot` (`signoff sim signoff/saunify.toml modulator_rot
+--corner tt,ss,ff`) on the working tree of commit 4f8cca9, the strobe 40 ns
+into P2, ROT high from the supply ramp, 24 cycles to settle and 200 counted:
+
+| corner | mean code error at 0, +half, -half scale | cycles breaking the block | pointer values seen | supply, VREF current | CPU s of the three runs |
+|---|---|---|---|---|---|
+| tt | no figure at 0 (below); +0.067, 0.000 % FS | -, 0, 0 | -, 9, 7 | 29.0 uA, 14.6 uA | 2,136 and a rejected pair |
+| ss, 1.7 V, -40 C | 0.000, +0.067, 0.000 % FS | 0, 0, 0 | 5, 9, 7 | 19.6 uA, 12.6 uA | 3,331 |
+| ff, 1.9 V, 105 C | +0.067, +0.067, -0.067 % FS | 0, 0, 0 | 4, 8, 8 | 44.0 uA, 17.1 uA | 2,483 |
+
+The bench stopped at tt, so the two tt runs that finished were read from
+their folders with the bench's own functions (level_codes, rotation_check
+and settled_cycle of benches/modulator.py). Every loop had settled by cycle
+13 to 18. The latches that fired were the block at the traced pointer in
+every counted cycle, though the rings are far from rest at the strobe: every
+comparator on a ring is kicked alike, so the thresholds stay in order. The
+rings and the divider draw 7 to 11 uA more from VREF than the plain string.
+
+The run at zero input at tt, where the pointer moves by 7 or 8 and so wraps
+every other cycle, left the physical range on KLU at cycle 112 (O2N at
+-0.67 V) and on its Sparse rerun at cycle 99 (O2P at -0.66 V, O2N at
+-0.65 V and VCM at 0.32 V at the first output point of P2, 777.6 us, both
+outputs of integrator 2 falling 1.4 V within one output step). In the run of
+09c81e4's netlists it had left the range at the same cycle 112 on KLU.
+A trace of that Sparse run from 776.8 us with every node saved (outside the
+project: the same deck with its maximum step set to the bench's output step,
+so that the solver took the same path, and it left the range at the same
+point) names the node that leads. 65 ns into P2, just after the strobe and
+0.3 ns after P2I rose, the top end resistors of both rings (7 units of
+res_xhigh_po from VREF to the top feed nodes FPU and FNU) jumped together in
+one time step: FPU from 1.12 V to -321 V and FNU to -318 V. Every ring node
+followed to -0.9 V, where the feeds' junctions clamp it, and through the
+comparators' input capacitors both outputs of integrator 2 fell below
+ground. It is the false solution of the kit's behavioural poly resistor (tool
+notes): each feed node carries only its end resistor and fifteen drains.
+
+With a 20 um MIM square (about 0.8 pF) from each of the four feed nodes (FPU,
+FNU, FPB, FNB) to AVSS, added to a copy of the extracted row outside the
+project, the same zero-input deck at tt ran all 224 cycles on KLU and on
+Sparse with no node out of range: mean code 0.000 % FS, no cycle breaking
+the block and four pointer values on both, 972 and 1,633 s of analysis, the
+supply and VREF currents unchanged (29.1 and 14.6 uA), read with the bench's
+own functions. The feed nodes sit at the same level whatever the pointer, so
+the capacitors never recharge, and they hold the ring ends still against the
+comparators' kick. Drawing them in the rotator (four 20 um squares, about
+1,800 um^2 beside the rings) and running the rotated benches again is the
+next step; it is not in this change.
+
+A run costs 770 to 1,190 CPU s on KLU, about twice the plain one, so the
+rotated runs are `make modulator-rot` and not rows of CI (signoff/pending).
+
+### Open
+- The strobe and the rings' settling (above): the rings are 178 to 194 mV
+  from rest at the strobe at ss, and the plain row's taps 37 mV.
+- The rotated runs cost more than CI's time allows, and the run at zero input
+  at tt gives no figure on either solver until the feed capacitors (above)
+  are drawn.
+- The rotator's span is 1 to 3 % wider than the string's, a quantizer gain
+  the loop does not need trimmed.
 
 ## Failure: the pointer hung the transient in d_cosim
 The first wrapper for the transistor runs put p, sel and selb on one output
