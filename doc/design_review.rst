@@ -458,8 +458,7 @@ Review of the model with common mode, the kit's mismatch and the quantizer drawn
        of each ring under comparator j.
      - DRC, LVS and extraction of saunify_rotator and
        saunify_quantizer_rot; latch_settle_row_rot at pointer 0 and 9
-       (0.103 mV at ss in ``signoff sim`` of the working tree after
-       4f8cca9)
+       (0.103 mV at ss in the CI run of e3f0ec8)
    * - 38
      - With nominal caps a wrongly wired rotator gives the same ones count,
        mean code and integrator traces as a right one.

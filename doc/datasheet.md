@@ -281,8 +281,8 @@ pointer's RTL in the loop. Its runs cost about twice the plain ones, so they
 are `make modulator-rot` and not part of CI. The run of the working tree at
 commit 4f8cca9 (ROT high from the supply ramp, 24 cycles to settle and 200
 counted) and the quantizer configuration in the CI run of 4f8cca9 gave the
-figures below; the settling figures of the rotated row come from `signoff
-sim` of its bench at ss on the working tree after that commit.
+figures below; the settling figures of the rotated row come from the CI
+run of e3f0ec8, whose bench reads the threshold at the strobe first.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|

@@ -174,8 +174,8 @@ threshold that latch sees at the strobe, in two short runs with the input on
 it and no overdrive, and drives half a step either side of that: at ss all
 30 outputs reached their rails within 0.103 mV at both pointers, the latch at
 threshold 14 followed the sign, and the largest tap-pair error at the strobe
-was 194 mV (`signoff sim signoff/saunify_quantizer.toml quantizer_settle_rot
---corner ss` of the working tree after 4f8cca9, 526 CPU s). The error at the
+was 194 mV (the same in `signoff sim` of the bench and in the `.ci/run` of
+e3f0ec8, whose quantizer configuration gave SIGNOFF PASS). The error at the
 strobe stays open in signoff/pending, with the ways on: a strobe that the
 runs survive (a breakpoint of the bench's sources just before it, not tried),
 or lower string and ring impedance at the cost of VREF current.
@@ -205,7 +205,7 @@ and settled_cycle of benches/modulator.py). Every loop had settled by cycle
 13 to 18. The latches that fired were the block at the traced pointer in
 every counted cycle, though the rings are far from rest at the strobe: every
 comparator on a ring is kicked alike, so the thresholds stay in order. The
-rings and the divider draw 7 to 11 uA more from VREF than the plain string.
+rings and the divider draw 8 to 11 uA more from VREF than the plain string.
 
 The run at zero input at tt, where the pointer moves by 7 or 8 and so wraps
 every other cycle, left the physical range on KLU at cycle 112 (O2N at
