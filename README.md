@@ -119,10 +119,9 @@ threshold. In that run the rotated bench did the same, its latch at threshold
 OPEN): the kick moves that threshold by 87 mV at the strobe. The rotated bench
 now reads the threshold at the strobe first and drives half a step either side
 of it: in the `.ci/run` of e3f0ec8 it gave 0.103 mV at pointers 0 and 9, and
-the configuration SIGNOFF PASS. A later
-strobe made the modulator's runs jump to false solutions and was taken back
-(design review findings 36 and 40; the error at the strobe is listed in
-signoff/pending).
+the configuration SIGNOFF PASS. A later strobe made the modulator's runs jump
+to false solutions and was taken back (design review findings 36 and 40; the
+error at the strobe is listed in signoff/pending).
 
 LPk and LNk are routed as mirror images; their wiring differs by +0.074 fF in
 latch 0, +0.046 fF in latches 1 to 13 and -0.009 fF in latch 14, out of about
@@ -144,15 +143,15 @@ devices at 105 C.
 
 Every figure in the table comes from one `signoff run signoff/saunify.toml`,
 made by `.ci/run` on a clean clone of commit 4f8cca9 with an empty HOME,
-which exited 0; the run of e3f0ec8 gave the same figures and SIGNOFF PASS in
-all three configurations. It gave SIGNOFF PASS; signoff/pending holds the project's CI
-budget row (cpu-ci) and rows of threshold rotation and the strobe.
-`signoff run signoff/saunify_quantizer_core.toml` in the same run gave
-SIGNOFF PASS (DRC, LVS and extraction of the four drawn cells, the latch row
-and the planted layout fault), and `signoff run
-signoff/saunify_quantizer.toml` SIGNOFF OPEN (the drawn rows, above). The figure is the worst over the
-corners the row names, and the margin is its distance to the limit. The
-datasheet has the same table with the corner of each figure.
+which exited 0 with SIGNOFF PASS; signoff/pending holds the project's CI
+budget row (cpu-ci) and rows of threshold rotation and the strobe. In that
+run `signoff run signoff/saunify_quantizer_core.toml` gave SIGNOFF PASS (DRC,
+LVS and extraction of the four drawn cells, the latch row and the planted
+layout fault), and `signoff run signoff/saunify_quantizer.toml` SIGNOFF OPEN
+on latch_settle_row_rot alone (above). The runs of e3f0ec8 and 6b5a281 gave
+the same figures and SIGNOFF PASS in all three configurations. The figure is
+the worst over the corners the row names, and the margin is its distance to
+the limit. The datasheet has the same table with the corner of each figure.
 
 | row | bench | limit | result | margin | view |
 |---|---|---|---|---|---|
@@ -384,8 +383,10 @@ test_modes 1,591 s, model_agreement 1,915 s, the model bench 1,578 s with
 the rotated seeds at ss and 105 C, and the quantizer configuration 380 s of
 wall time for its three benches; from its 44th minute the nine runs of `make
 modulator-rot` shared the machine's slots, so its wall time is longer than
-the work. The run of e3f0ec8 took 3,281 s and 348 core-minutes (346.6 user,
-1.7 system) with the machine to itself. The budget is still missed, and the row stays open in signoff/pending with its three
+the work. The runs of e3f0ec8 and 6b5a281 took 3,281 s and 348
+core-minutes (346.6 user, 1.7 system) and 3,013 s and 309 core-minutes
+(307.9 user, 1.5 system), with no other runs on the machine. The budget is
+still missed, and the row stays open in signoff/pending with its three
 attempts (design note on the modulator run time).
 
 Each ngspice run of the command benches (modulator, model_agreement, the model's
